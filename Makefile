@@ -1,0 +1,64 @@
+# ---------------------------------------------------------------------------
+# Makefile                cherect build, benches and checks
+# ---------------------------------------------------------------------------
+
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+export PDK := ihp-sg13g2
+PYTHON   ?= python3
+SIGNOFF  ?= signoff
+
+CELLS    := stage stage_diode clamp pgdet loadsw
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+CONFIGS  := $(wildcard signoff/*.toml)
+CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: all netlists schematics demo test pytest signoff clean
+
+all: netlists
+
+netlists: $(NETLISTS)
+
+# ---------------------------------------------------------------------------
+# Generated schematics
+# ---------------------------------------------------------------------------
+
+# The detector schematic is typed out by its script, and both are committed;
+# pytest checks that they agree.
+schematics:
+	$(PYTHON) xschem/pgdet.py
+
+# ---------------------------------------------------------------------------
+# Leaf netlists from xschem
+# ---------------------------------------------------------------------------
+
+# xschem comments out the top .subckt and .ends lines, so they are restored
+# here for the hand-written levels above that instantiate the leaf cells.
+build/xschem/%.spice: xschem/%.sch xschem/xschemrc
+	@mkdir -p build/xschem build/home/.xschem
+	@rm -f $@
+	HOME=$(CURDIR)/build/home xschem --rcfile xschem/xschemrc -n -s -q -x \
+	    --tcl 'set undo_type memory' -o build/xschem $< > build/xschem/$*.log 2>&1 || true
+	@test -s $@ || { cat build/xschem/$*.log; echo "xschem wrote no netlist for $*"; exit 1; }
+	sed -i -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' -e 's/^\*+ /+ /' -e '/^\.end$$/d' $@
+
+# ---------------------------------------------------------------------------
+# Benches and checks
+# ---------------------------------------------------------------------------
+
+demo: netlists
+	$(SIGNOFF) sim signoff/cherect.toml rail04 --corner tt
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: netlists
+	@status=0; for config in $(CONFIGS); do \
+	    $(SIGNOFF) run $$config || status=1; \
+	done; \
+	echo "--- signoff/pending"; cat signoff/pending; exit $$status
+
+test: netlists pytest signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,48 @@
+* prebias.sp: pre-biased multiplier into a rail held at 0.4 V, 200 mV
+* ---------------------------------------------------------------------------
+* prebias.sp              pre-biased chain into a held 0.4 V rail
+* ---------------------------------------------------------------------------
+
+.include ../build/xschem/stage.spice
+.include ../spice/mult.spice
+.include rfsource.spice
+
+.param emf  = 13m
+.param rail = 0.4
+.param pa1 = 0.128  pa2 = 0.128  pa3 = 0.128  pa4 = 0.128
+.param pb1 = 0.128  pb2 = 0.128  pb3 = 0.128  pb4 = 0.128
+.param p1  = 0.05   p2 = 0.15   p3 = 0.25   p4 = 0.35
+.param n1  = 0.1    n2 = 0.2    n3 = 0.3
+
+* source, chain and held rail
+xsrc  rfin 0    rfsource emf={emf}
+xdut  rfin vout 0 mult
+vrail vout 0    {rail}
+
+* steady state of the stages, the pumping nodes and the pre-bias
+.ic v(xdut.n1)={n1} v(xdut.n2)={n2} v(xdut.n3)={n3}
+.ic v(xdut.x1.p)={p1} v(xdut.x2.p)={p2} v(xdut.x3.p)={p3} v(xdut.x4.p)={p4}
+.ic v(xdut.x1.ga)={p1-pa1} v(xdut.x2.ga)={p2-pa2} v(xdut.x3.ga)={p3-pa3} v(xdut.x4.ga)={p4-pa4}
+.ic v(xdut.x1.gb)={n1-pb1} v(xdut.x2.gb)={n2-pb2} v(xdut.x3.gb)={n3-pb3} v(xdut.x4.gb)={rail-pb4}
+
+*@ carrier  rfin  0.2  900meg
+*@ emf      emf   50
+*@ hold     pa1   xdut.x1.p        xdut.x1.ga       prebias
+*@ hold     pa2   xdut.x2.p        xdut.x2.ga       prebias
+*@ hold     pa3   xdut.x3.p        xdut.x3.ga       prebias
+*@ hold     pa4   xdut.x4.p        xdut.x4.ga       prebias
+*@ hold     pb1   xdut.n1          xdut.x1.gb       prebias
+*@ hold     pb2   xdut.n2          xdut.x2.gb       prebias
+*@ hold     pb3   xdut.n3          xdut.x3.gb       prebias
+*@ hold     pb4   vout             xdut.x4.gb       prebias
+*@ follow   p1    v(xdut.x1.p)
+*@ follow   p2    v(xdut.x2.p)
+*@ follow   p3    v(xdut.x3.p)
+*@ follow   p4    v(xdut.x4.p)
+*@ follow   n1    v(xdut.n1)
+*@ follow   n2    v(xdut.n2)
+*@ follow   n3    v(xdut.n3)
+*@ mean     iout_ua  i(vrail)  1e6
+
+.tran 22.2p 2.222u
+.end

@@ -1,0 +1,51 @@
+* rail04.sp: cherect awake, rail held at 0.4 V, 200 mV, tag load
+* ---------------------------------------------------------------------------
+* rail04.sp               held 0.4 V rail at 200 mV amplitude
+* ---------------------------------------------------------------------------
+
+.include ../spice/cherect.spice
+.include rfsource.spice
+
+.param emf  = 34m
+.param rail = 0.4
+.param pa1 = 0.128  pa2 = 0.128  pa3 = 0.128  pa4 = 0.128
+.param pb1 = 0.128  pb2 = 0.128  pb3 = 0.128  pb4 = 0.128
+.param p1  = 0.05   p2 = 0.15   p3 = 0.25   p4 = 0.35
+.param n1  = 0.1    n2 = 0.2    n3 = 0.3
+
+* source, macro, held rail, awake, tag load
+xsrc  rfin  0     rfsource emf={emf}
+xdut  rfin  vstore vload pg pd 0 cherect
+vrail vstore 0    {rail}
+vpd   pdrive 0    0
+rpd   pdrive pd   10k
+rtag  vload 0     1meg
+ctag  vload 0     2p
+
+* steady state of the stages, the pumping nodes and the pre-bias
+.ic v(xdut.xmult.n1)={n1} v(xdut.xmult.n2)={n2} v(xdut.xmult.n3)={n3}
+.ic v(xdut.xmult.x1.p)={p1} v(xdut.xmult.x2.p)={p2} v(xdut.xmult.x3.p)={p3} v(xdut.xmult.x4.p)={p4}
+.ic v(xdut.xmult.x1.ga)={p1-pa1} v(xdut.xmult.x2.ga)={p2-pa2} v(xdut.xmult.x3.ga)={p3-pa3} v(xdut.xmult.x4.ga)={p4-pa4}
+.ic v(xdut.xmult.x1.gb)={n1-pb1} v(xdut.xmult.x2.gb)={n2-pb2} v(xdut.xmult.x3.gb)={n3-pb3} v(xdut.xmult.x4.gb)={rail-pb4}
+
+*@ carrier  rfin  0.2  900meg
+*@ emf      emf   50
+*@ hold     pa1   xdut.xmult.x1.p  xdut.xmult.x1.ga prebias
+*@ hold     pa2   xdut.xmult.x2.p  xdut.xmult.x2.ga prebias
+*@ hold     pa3   xdut.xmult.x3.p  xdut.xmult.x3.ga prebias
+*@ hold     pa4   xdut.xmult.x4.p  xdut.xmult.x4.ga prebias
+*@ hold     pb1   xdut.xmult.n1    xdut.xmult.x1.gb prebias
+*@ hold     pb2   xdut.xmult.n2    xdut.xmult.x2.gb prebias
+*@ hold     pb3   xdut.xmult.n3    xdut.xmult.x3.gb prebias
+*@ hold     pb4   vstore           xdut.xmult.x4.gb prebias
+*@ follow   p1    v(xdut.xmult.x1.p)
+*@ follow   p2    v(xdut.xmult.x2.p)
+*@ follow   p3    v(xdut.xmult.x3.p)
+*@ follow   p4    v(xdut.xmult.x4.p)
+*@ follow   n1    v(xdut.xmult.n1)
+*@ follow   n2    v(xdut.xmult.n2)
+*@ follow   n3    v(xdut.xmult.n3)
+*@ mean     iout_ua  i(vrail)  1e6
+
+.tran 22.2p 2.222u
+.end

@@ -1,0 +1,39 @@
+# ---------------------------------------------------------------------------
+# post.py                 post scripts of the deck benches
+# ---------------------------------------------------------------------------
+
+import importlib
+import os
+import sys
+from pathlib import Path
+
+from .measure import MeasureError
+from .raw import RawError
+
+BENCHES = {
+    "pgth": "cherect.detector:pgth",
+    "wake": "cherect.detector:wake",
+    "idle": "cherect.detector:idle",
+    "charge": "cherect.detector:charge",
+    "leak": "cherect.whole:leak",
+}
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 1 or argv[0] not in BENCHES:
+        print(f"usage: python3 -m cherect.post {{{','.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    name = argv[0]
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    module, function = BENCHES[name].split(":")
+    try:
+        getattr(importlib.import_module(module), function)(folder / f"{name}.raw")
+    except (MeasureError, RawError) as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

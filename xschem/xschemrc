@@ -1,0 +1,6 @@
+# ---------------------------------------------------------------------------
+# xschemrc                project settings over the kit's own
+# ---------------------------------------------------------------------------
+
+source $env(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+append XSCHEM_LIBRARY_PATH :[file dirname [file normalize [info script]]]
