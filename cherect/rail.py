@@ -14,25 +14,21 @@
 #
 #   *@ carrier  NODE AMPLITUDE FREQUENCY           levelled carrier at NODE
 #   *@ emf      PARAM RESISTANCE                   source EMF and resistance
-#   *@ preset   PARAM EXPRESSION [prebias] [probe=STEP]
-#                                                  slow state set through .ic
 #   *@ hold     PARAM NODE NODE [prebias]          held in the search runs
-#   *@ follow   PARAM EXPRESSION                   preset from the last run
-#   *@ prebias  EXPRESSION                         pre-bias watched, not preset
+#   *@ follow   PARAM EXPRESSION                   set from the last run
 #   *@ mean     NAME EXPRESSION SCALE              window average, printed
 #   *@ stress   NAME NODE NODE ...                 largest voltage across nodes
 #
-# A hold puts a source of PARAM volts, behind 100 kOhm, between its two nodes
-# in the short search runs, and moves PARAM by secant steps until the
+# A hold puts a source of PARAM volts, behind 100 kOhm, between its two
+# nodes in the short search runs, and moves PARAM by secant steps until the
 # source's average current is zero, which is the steady state of a node that
-# would otherwise take far longer than any run to settle. The final run has no such source,
-# so the deck's .ic lines must set the nodes from PARAM. A follow PARAM takes
-# the window average of its EXPRESSION after each search run, so each run
-# starts where the last one ended. A preset's EXPRESSION must rise with its
-# PARAM. It is driven towards zero drift by one probe step (20 mV unless
-# given) and one secant step. Holds and presets marked prebias and the
-# prebias lines give prebias_max_v and prebias_drift_mv. Expressions are sums of saved vectors with optional
-# factors, for example v(x1.p)-v(x1.ga) or 1e9*i(vclamp)+1e9*i(vmult).
+# would otherwise take far longer than any run to settle. The final run has
+# no such source, so the deck's .ic lines must set the nodes from PARAM. A
+# follow PARAM takes the window average of its EXPRESSION after each search
+# run, so each run starts where the last one ended. Holds marked prebias give
+# prebias_max_v and prebias_drift_mv. Expressions are sums of saved vectors
+# with optional factors, for example v(x1.p)-v(x1.ga) or
+# 1e9*i(vclamp)+1e9*i(vmult).
 # Several stress lines under one NAME print their largest value.
 
 import argparse
@@ -58,8 +54,9 @@ STEPS_PER_CYCLE = 50
 LEVEL_RUNS = 4
 LEVEL_TOLERANCE = 0.005
 DRIFT_LIMIT = 1e-3
-PRESET_STEP = 0.05
+HOLD_STEP = 0.05
 HOLD_PROBE = 0.01
+EMF_STEP = 4.0
 HOLD_OHMS = 100e3
 HOLD_RUNS = 4
 HOLD_CURRENT = 0.2e-9
@@ -79,11 +76,9 @@ class RailError(Exception):
 # ---------------------------------------------------------------------------
 
 @dataclass
-class Preset:
+class Follow:
     param: str
     expression: str
-    prebias: bool = False
-    probe: float = 0.02
 
 
 @dataclass
@@ -112,10 +107,8 @@ class Deck:
     frequency: float = 0.0
     emf: str = ""
     resistance: float = 0.0
-    presets: list = field(default_factory=list)
     holds: list = field(default_factory=list)
     follows: list = field(default_factory=list)
-    watched: list = field(default_factory=list)
     means: list = field(default_factory=list)
     stresses: list = field(default_factory=list)
 
@@ -159,7 +152,7 @@ def read_deck(path):
         deck.lines.append(line)
     if not deck.node or not deck.emf:
         raise RailError(f"{path}: the deck needs '*@ carrier' and '*@ emf' lines")
-    for name in [deck.emf] + [preset.param for preset in deck.presets + deck.holds + deck.follows]:
+    for name in [deck.emf] + [item.param for item in deck.holds + deck.follows]:
         if name not in deck.defaults:
             raise RailError(f"{path}: parameter {name} has no numeric .param default")
     return deck
@@ -172,16 +165,10 @@ def _directive(deck, words, line):
             deck.node, deck.amplitude, deck.frequency = words[1], number(words[2]), number(words[3])
         elif kind == "emf":
             deck.emf, deck.resistance = words[1].lower(), number(words[2])
-        elif kind == "preset":
-            options = [word.lower() for word in words[3:]]
-            probe = [number(word[6:]) for word in options if word.startswith("probe=")]
-            deck.presets.append(Preset(words[1].lower(), words[2], "prebias" in options, *probe[:1]))
         elif kind == "hold":
             deck.holds.append(Hold(words[1].lower(), words[2].lower(), words[3].lower(), "prebias" in [w.lower() for w in words[4:]]))
         elif kind == "follow":
-            deck.follows.append(Preset(words[1].lower(), words[2]))
-        elif kind == "prebias":
-            deck.watched.append(words[1])
+            deck.follows.append(Follow(words[1].lower(), words[2]))
         elif kind == "mean":
             deck.means.append((words[1], words[2], number(words[3])))
         elif kind == "stress":
@@ -230,8 +217,7 @@ def _vector(vectors, name):
 
 def saved(deck, held=False):
     names = {f"v({deck.node})"}
-    expressions = [item.expression for item in deck.presets + deck.holds + deck.follows]
-    expressions += deck.watched + [mean[1] for mean in deck.means]
+    expressions = [item.expression for item in deck.holds + deck.follows] + [mean[1] for mean in deck.means]
     if held:
         names |= {f"i({hold.source})" for hold in deck.holds}
     for expression in expressions:
@@ -312,11 +298,6 @@ def examine(deck, values, vectors, window, held=False):
     carrier = evaluate(vectors, f"v({deck.node})")
     amplitude = measure.amplitude(time, carrier, deck.frequency, start, end)
     drifts = {}
-    for preset in deck.presets:
-        trace = evaluate(vectors, preset.expression)
-        drifts[preset.param] = measure.drift(time, trace, deck.frequency, start, end)
-    for expression in deck.watched:
-        drifts[expression] = measure.drift(time, evaluate(vectors, expression), deck.frequency, start, end)
     currents, means = {}, {}
     for hold in deck.holds:
         if held:
@@ -356,9 +337,23 @@ def _power(history):
 
 
 def _next_emf(history, target, power=None):
-    """Secant step on log amplitude against log EMF."""
+    """Next EMF: log-log interpolation once runs lie on both sides of the target, else a bounded secant step.
+
+    The chain limits the carrier once its rectifiers conduct hard, so the
+    amplitude can barely move over a decade of EMF; a step is therefore
+    held within a factor of four.
+    """
     emf, amplitude = history[-1]
-    return emf * (target / amplitude) ** (1 / (power or _power(history)))
+    below = [point for point in history if 0 < point[1] < target]
+    above = [point for point in history if point[1] >= target]
+    if below and above and power is None:
+        (emf_low, low), (emf_high, high) = max(below, key=lambda point: point[1]), min(above, key=lambda point: point[1])
+        if emf_low != emf_high and high > low:
+            slope = math.log(high / low) / math.log(emf_high / emf_low)
+            if slope > 0:
+                return emf_low * math.exp(math.log(target / low) / slope)
+    step = (target / amplitude) ** (1 / (power or _power(history)))
+    return emf * min(EMF_STEP, max(1 / EMF_STEP, step))
 
 
 def _next_hold(history, value, current):
@@ -380,16 +375,16 @@ def _next_hold(history, value, current):
     slope = np.polyfit(volts, amps, 1)[0] if np.ptp(volts) > 0 else 0.0
     if slope >= 0:
         return min(history, key=lambda point: abs(point[1]))[0]
-    return value + max(-PRESET_STEP, min(PRESET_STEP, -current / slope))
+    return value + max(-HOLD_STEP, min(HOLD_STEP, -current / slope))
 
 
 def level(deck, folder=None, tag=None, cycles=FINAL_CYCLES, window=FINAL_WINDOW):
-    """Level the carrier and settle the presets in short runs, then make the final run."""
+    """Level the carrier and find the held nodes in short runs, then make the final run."""
     deck = read_deck(deck) if not isinstance(deck, Deck) else deck
     tag = tag or deck.path.stem
     values = {deck.emf: deck.defaults[deck.emf]}
-    values |= {item.param: deck.defaults[item.param] for item in deck.presets + deck.holds + deck.follows}
-    emf_history, preset_history = [], {preset.param: [] for preset in deck.presets}
+    values |= {item.param: deck.defaults[item.param] for item in deck.holds + deck.follows}
+    emf_history = []
     hold_history = {hold.param: [] for hold in deck.holds}
     held = bool(deck.holds)
 
@@ -398,35 +393,14 @@ def level(deck, folder=None, tag=None, cycles=FINAL_CYCLES, window=FINAL_WINDOW)
         run = examine(deck, values, vectors, SHORT_WINDOW, held)
         error = measure.level_error(run.amplitude, deck.amplitude)
         print(f"{tag} level {attempt + 1}: {deck.emf} = {values[deck.emf]:.6g}, amplitude {run.amplitude * 1e3:.3f} mV "
-              f"({error * 100:+.2f}%), " + ", ".join(f"{key} = {values[key] * 1e3:.2f} mV drifts {run.drifts[key] * 1e3:+.4f} mV"
-                                                    for key in preset_history)
-              + ", ".join(f"{key} = {values[key] * 1e3:.2f} mV passes {current * 1e9:+.4f} nA"
-                          for key, current in run.currents.items()), file=sys.stderr)
+              f"({error * 100:+.2f}%), " + ", ".join(f"{key} = {values[key] * 1e3:.2f} mV passes {current * 1e9:+.4f} nA"
+                                                    for key, current in run.currents.items()), file=sys.stderr)
 
         values |= run.means
-        if abs(error) <= LEVEL_TOLERANCE / 4 and not deck.presets:
+        if abs(error) <= LEVEL_TOLERANCE / 4:
             break
         emf_history.append((values[deck.emf], run.amplitude))
         values[deck.emf] = _next_emf(emf_history, deck.amplitude)
-
-        # The first run's drift comes from a wrong carrier, so the presets
-        # move only from the second run on: a probe step, then one secant
-        # step, which the fourth run and the final run share.
-        for preset in deck.presets:
-            history = preset_history[preset.param]
-            history.append((values[preset.param], run.drifts[preset.param]))
-            current = values[preset.param]
-            if attempt == 1:
-                values[preset.param] = current + math.copysign(preset.probe, run.drifts[preset.param])
-            elif attempt == 2:
-                guess = _secant(history, 0.0)
-                slope = (history[-1][1] - history[-2][1]) / (history[-1][0] - history[-2][0])
-                if guess is None or slope >= 0:
-                    # cross-coupled presets can hide a node's own restoring
-                    # slope; the probe is then undone
-                    guess = history[-2][0]
-                values[preset.param] = current + max(-PRESET_STEP, min(PRESET_STEP, guess - current))
-
 
     # The held nodes are searched after the levelling, from its last run, and
     # the carrier is kept level meanwhile, since a deeper pre-bias loads it.
@@ -450,7 +424,22 @@ def level(deck, folder=None, tag=None, cycles=FINAL_CYCLES, window=FINAL_WINDOW)
         values[deck.emf] = _next_emf([(values[deck.emf], run.amplitude)], deck.amplitude, power)
 
     vectors = simulate(deck, values, cycles, f"{tag}_final", folder)
-    return examine(deck, values, vectors, window)
+    run = examine(deck, values, vectors, window)
+
+    # The held runs and the free final run load the carrier slightly
+    # differently, so a final run that misses is made once more from its own
+    # end state with its EMF corrected, and a second miss fails the bench.
+    error = measure.level_error(run.amplitude, deck.amplitude)
+    if abs(error) > LEVEL_TOLERANCE:
+        print(f"{tag} final: amplitude {run.amplitude * 1e3:.3f} mV ({error * 100:+.2f}%), made once more", file=sys.stderr)
+        time = raw.vector(vectors, "time")
+        values |= run.means
+        values |= {hold.param: measure.cycle_mean(time, evaluate(vectors, hold.expression), deck.frequency, run.start, run.end)
+                   for hold in deck.holds}
+        values[deck.emf] = _next_emf([(values[deck.emf], run.amplitude)], deck.amplitude, power)
+        vectors = simulate(deck, values, cycles, f"{tag}_final2", folder)
+        run = examine(deck, values, vectors, window)
+    return run
 
 
 # ---------------------------------------------------------------------------
@@ -464,8 +453,7 @@ def figures(run):
     for name, expression, scale in deck.means:
         trace = evaluate(vectors, expression)
         found[name] = scale * measure.cycle_mean(time, trace, deck.frequency, run.start, run.end)
-    prebias = [(item.param, item.expression) for item in deck.presets + deck.holds if item.prebias]
-    prebias += [(expression, expression) for expression in deck.watched]
+    prebias = [(item.param, item.expression) for item in deck.holds if item.prebias]
     if prebias:
         levels = [abs(measure.cycle_mean(time, evaluate(vectors, expression), deck.frequency, run.start, run.end))
                   for _, expression in prebias]

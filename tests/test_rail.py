@@ -107,6 +107,17 @@ def test_emf_levelling_reaches_a_saturating_amplitude():
     assert amplitude(emf) == pytest.approx(target, rel=rail.LEVEL_TOLERANCE)
 
 
+def test_emf_levelling_brackets_a_limiting_chain():
+    def amplitude(emf):
+        return 1.2 * emf / (emf + 0.3)
+
+    history, emf = [], 2.1
+    for _ in range(rail.LEVEL_RUNS):
+        history.append((emf, amplitude(emf)))
+        emf = rail._next_emf(history, 0.6)
+    assert amplitude(emf) == pytest.approx(0.6, rel=rail.LEVEL_TOLERANCE)
+
+
 @pytest.mark.parametrize("balance", [0.05, 0.18])
 def test_hold_search_finds_the_balance_from_either_side(balance):
     def current(volts):

@@ -133,7 +133,7 @@ def schematic():
         "x sits at vss while the sink outruns the PMOS diode M11, and follows the rail once M11 wins.",
         "M13 then overtakes the mirrored load M12 and pg rises. Once pg is high M14 joins M11 on x, so",
         "M11 and its mirror carry 0.81 of the sink current, and pg holds until the rail drops by about",
-        "10%. The sink's long channels settle in microseconds, so the hysteresis is applied on the diode",
+        "7%. The sink's long channels settle in microseconds, so the hysteresis is applied on the diode",
         "side and the Schmitt on y rides out the dip of the rail when the load switch closes.",
         "pd high opens M10, clears x, holds y at vstore and turns off the sink.",
     ]
