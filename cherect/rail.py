@@ -59,6 +59,7 @@ HOLD_PROBE = 0.01
 EMF_STEP = 4.0
 HOLD_OHMS = 100e3
 HOLD_RUNS = 4
+FINAL_RUNS = 3
 HOLD_CURRENT = 0.2e-9
 
 ERRORS = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|"
@@ -378,6 +379,11 @@ def _next_hold(history, value, current):
     return value + max(-HOLD_STEP, min(HOLD_STEP, -current / slope))
 
 
+def _searched(hold_history):
+    """Whether the hold search ran at least one short run of its own."""
+    return any(len(history) > 1 for history in hold_history.values())
+
+
 def level(deck, folder=None, tag=None, cycles=FINAL_CYCLES, window=FINAL_WINDOW):
     """Level the carrier and find the held nodes in short runs, then make the final run."""
     deck = read_deck(deck) if not isinstance(deck, Deck) else deck
@@ -402,11 +408,9 @@ def level(deck, folder=None, tag=None, cycles=FINAL_CYCLES, window=FINAL_WINDOW)
         emf_history.append((values[deck.emf], run.amplitude))
         values[deck.emf] = _next_emf(emf_history, deck.amplitude)
 
-    # The held nodes are searched after the levelling, from its last run, and
-    # the carrier is kept level meanwhile, since a deeper pre-bias loads it.
-    # Its steps there use the levelling's exponent, because the pre-bias, not
-    # the EMF, moves the amplitude between those runs.
-    power = _power(emf_history)
+    # The held nodes are searched after the levelling, from its last run, at
+    # the levelled EMF. A deeper pre-bias loads the carrier, and that is
+    # corrected on the final run, whose amplitude the held runs cannot tell.
     if held:
         for hold in deck.holds:
             values[hold.param] = _next_hold(hold_history[hold.param], values[hold.param], run.currents[hold.param])
@@ -421,24 +425,30 @@ def level(deck, folder=None, tag=None, cycles=FINAL_CYCLES, window=FINAL_WINDOW)
         for hold in deck.holds:
             values[hold.param] = _next_hold(hold_history[hold.param], values[hold.param], run.currents[hold.param])
         values |= run.means
-        values[deck.emf] = _next_emf([(values[deck.emf], run.amplitude)], deck.amplitude, power)
 
-    vectors = simulate(deck, values, cycles, f"{tag}_final", folder)
-    run = examine(deck, values, vectors, window)
+    # The last held run shows how far the pre-bias moved the carrier, so the
+    # EMF is scaled from it in proportion, which undershoots a limiting chain
+    # rather than overshooting it.
+    if held and run.values[deck.emf] == values[deck.emf] and _searched(hold_history):
+        values[deck.emf] = _next_emf([(values[deck.emf], run.amplitude)], deck.amplitude, 1.0)
 
-    # The held runs and the free final run load the carrier slightly
-    # differently, so a final run that misses is made once more from its own
-    # end state with its EMF corrected, and a second miss fails the bench.
-    error = measure.level_error(run.amplitude, deck.amplitude)
-    if abs(error) > LEVEL_TOLERANCE:
-        print(f"{tag} final: amplitude {run.amplitude * 1e3:.3f} mV ({error * 100:+.2f}%), made once more", file=sys.stderr)
+    # A final run that misses its level is made again from its own end state,
+    # with the EMF stepped from the finals so far, at most FINAL_RUNS in all.
+    finals = []
+    for attempt in range(FINAL_RUNS):
+        name = f"{tag}_final" + (f"{attempt + 1}" if attempt else "")
+        vectors = simulate(deck, values, cycles, name, folder)
+        run = examine(deck, values, vectors, window)
+        error = measure.level_error(run.amplitude, deck.amplitude)
+        if abs(error) <= LEVEL_TOLERANCE or attempt == FINAL_RUNS - 1:
+            break
+        print(f"{tag} final {attempt + 1}: amplitude {run.amplitude * 1e3:.3f} mV ({error * 100:+.2f}%), made again", file=sys.stderr)
         time = raw.vector(vectors, "time")
+        finals.append((values[deck.emf], run.amplitude))
         values |= run.means
         values |= {hold.param: measure.cycle_mean(time, evaluate(vectors, hold.expression), deck.frequency, run.start, run.end)
                    for hold in deck.holds}
-        values[deck.emf] = _next_emf([(values[deck.emf], run.amplitude)], deck.amplitude, power)
-        vectors = simulate(deck, values, cycles, f"{tag}_final2", folder)
-        run = examine(deck, values, vectors, window)
+        values[deck.emf] = _next_emf(finals, deck.amplitude, None if len(finals) > 1 else 1.0)
     return run
 
 

@@ -71,11 +71,11 @@ def held(deck, rail_volts):
     """The whole deck with its rail held, for levelling at the end state."""
     lines = list(deck.lines) + [f"vhold vstore 0 {rail_volts:.6g}", f".param v0={rail_volts:.6g}"]
     means = [("hold_ua", "i(vhold)", 1e6)]
-    return dataclasses.replace(deck, lines=lines, means=means, presets=[], holds=[], follows=[])
+    return dataclasses.replace(deck, lines=lines, means=means, holds=[], follows=[])
 
 
-def level_held(deck, rail_volts, emf, tag, folder):
-    """EMF that gives the stated amplitude with the rail held, and the current the rail then takes."""
+def level_held(deck, rail_volts, emf, tag, folder, power=None):
+    """EMF that gives the stated amplitude with the rail held, the current the rail then takes, and the exponent seen."""
     fixed = held(deck, rail_volts)
     values, history, currents = {deck.emf: emf}, [], []
     for attempt in range(rail.LEVEL_RUNS):
@@ -89,18 +89,18 @@ def level_held(deck, rail_volts, emf, tag, folder):
         currents.append(current)
         if abs(measure.level_error(run.amplitude, deck.amplitude)) <= rail.LEVEL_TOLERANCE / 2:
             break
-        values[deck.emf] = rail._next_emf(history, deck.amplitude)
+        # the first step at a new rail takes the exponent seen at the last one
+        values[deck.emf] = rail._next_emf(history, deck.amplitude, power if len(history) == 1 else None)
     best = min(range(len(history)), key=lambda index: abs(history[index][1] - deck.amplitude))
-    measure.check_level(history[best][1], deck.amplitude, rail.LEVEL_TOLERANCE)
-    return history[best][0], history[best][1], currents[best]
+    return history[best][0], history[best][1], currents[best], rail._power(history)
 
 
 def steady_state(deck, folder):
     """Rail at which the macro, awake with its tag load, takes no current from a held rail at 600 mV."""
     rail_volts, emf = deck.defaults["vend"], deck.defaults[deck.emf]
-    history = []
+    history, power = [], None
     for attempt in range(BALANCE_RUNS):
-        emf, amplitude, current = level_held(deck, rail_volts, emf, f"whole_balance{attempt + 1}", folder)
+        emf, amplitude, current, power = level_held(deck, rail_volts, emf, f"whole_balance{attempt + 1}", folder, power)
         history.append((rail_volts, current))
         if abs(current) <= BALANCE_CURRENT:
             break
@@ -108,6 +108,10 @@ def steady_state(deck, folder):
         if following is None:
             following = rail_volts + (BALANCE_STEP if current > 0 else -BALANCE_STEP)
         rail_volts = min(max(following, rail_volts - BALANCE_STEP), rail_volts + BALANCE_STEP)
+    else:
+        # the last rail tried is the one whose carrier was levelled
+        rail_volts = history[-1][0]
+    measure.check_level(amplitude, deck.amplitude, rail.LEVEL_TOLERANCE)
     return rail_volts, emf, amplitude
 
 

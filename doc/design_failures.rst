@@ -51,8 +51,31 @@ the power-down current of the detector is 0.4 nA there.
 -----------------------------------------
 
 Hysteresis made by adding mirror current while pg was high latched pg high
-at a low rail. Hysteresis is now a change of the sink (extra segments in
-series once pg is high), which cannot hold pg up by itself.
+at a low rail. It was replaced by a change of the sink, which cannot hold pg
+up by itself (but see 1.6).
+
+1.6 Chatter when the switch closes
+----------------------------------
+
+In the whole-circuit run at tt, pg rose at 1.365 V, the switch closed onto
+the discharged 2 pF of the tag, and the rail fell by charge sharing to
+1.280 V, 57 mV above the falling threshold. pg still fell 200 ns later and
+rose again 0.75 us after that (3 edges, and 294 at ss_cold in the charge
+bench). The hysteresis switched extra sink segments in series, and their
+long channels took microseconds to settle, so the hysteresis had not acted
+when the dip arrived 10 to 30 ns after pg rose. The sink is now fixed, the
+hysteresis is a second diode switched onto the threshold node by a PMOS,
+which acts within nanoseconds, and pg comes from a six-transistor Schmitt
+trigger. The charge bench (a slowly charged 30 pF rail, no carrier) now
+guards it with the one_wake_charge and hold_margin_charge rows.
+
+1.7 Time step too small where the Schmitt trigger snaps
+-------------------------------------------------------
+
+pgth stopped on 'timestep too small' at the Schmitt trigger's edge with a
+0.2 us step cap (tt) and a 50 ns cap (three ff_hot mismatch samples), and
+idle did the same with 0.5 us. The caps are now 20 ns in pgth and 50 ns in
+idle.
 
 2. Measurement
 ==============
@@ -110,6 +133,25 @@ well outside it. With a 3.0 V rail at tt, and at ss_cold at any rail, a
 EMF is about 2.2 V. The benches level the pin amplitude, so the rows are not
 affected, but the printed available power (pav_dbm) is high at those points.
 
+2.6 Final run that drifts off its level
+---------------------------------------
+
+At a 3.0 V rail the free final run settled 1 % above the amplitude that the
+held short runs had levelled (rail30, tt), because the held and the free
+circuit load the carrier slightly differently. A final run that misses by
+more than 0.5 % is now made once more from its own end state with its EMF
+corrected, and a second miss fails the bench. This lengthens rail30 to about
+6 minutes.
+
+2.7 Levelling against a limiting chain
+--------------------------------------
+
+With its rectifiers conducting hard, the chain holds the pin amplitude
+almost still over a decade of EMF, and an unbounded secant on log amplitude
+jumped from 2.1 V to 20 mV of EMF (rail30, tt). The EMF now moves by at most
+a factor of four a run until runs lie on both sides of the target, and is
+then interpolated between them.
+
 3. Clamp
 ========
 
@@ -125,3 +167,89 @@ ss_cold and 3.0 V against about 10 uA wanted. The clamp is a stack of three.
 The ratio between the clamp current at ss_cold and 3.0 V and at ff_hot and
 1.8 V is about 20 at L 0.45 um and about 17 at L 2 um, but about 36 at
 L 0.6 to 0.7 um. The clamp uses L 0.7 um.
+
+4. Multiplier
+=============
+
+4.1 Rail current short of the row
+---------------------------------
+
+The first stage (rectifiers 32u/0.13u, 0.25 pF pre-bias capacitors charged
+through 1 MOhm) delivered 0.037 uA into 0.4 V at 200 mV at tt and 0.0004 uA
+at ss_cold (rail04, schematic), against 0.4 uA. At 200 mV the stage's own
+pumping node offers a charge peak of about 0.24 V, and the subthreshold
+charging diode loses about 0.13 V of it, so the pre-bias reached only about
+0.10 V, while the rectifiers needed about 0.18 V at tt and 0.3 V at ss_cold.
+Three attempts followed, each run on the four-stage chain or one stage with
+the pre-bias held at its balance and an ideal 200 mV sine at rfin (scratch
+runs, schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Balanced pre-bias, tt / ss_cold / ff_hot
+     - Current into 0.4 V, tt / ss_cold / ff_hot
+   * - 1
+     - Longer and wider rectifiers (L 0.13 to 0.5 um, W 32 to 256 um swept,
+       128u/0.3u kept), coupling capacitor 2.4 pF
+     - 0.102 / 0.078 / 0.096 V
+     - about 0.21 / 0.007 / 2.4 uA for one stage, the chain about 0.6 of it
+   * - 2
+     - Stronger pre-bias source (charging diodes of 4 to 16 um, 0.5 to 1 pF
+       capacitors, no limiter), and a two-diode doubler
+     - 0.141 / 0.122 / 0.144 V, doubler 0.177 / 0.144 / 0.186 V
+     - about 0.68 / 0.03 / 6 uA for one stage, but ff_hot then breaks the
+       rule of 0.2 V below the rectifier's threshold, and at 3.0 V the
+       pre-bias reached 0.45 V
+   * - 3 (kept)
+     - Rectifiers 128u/0.2u, stage capacitor 1.5 pF, short-channel bleeder,
+       2 MOhm charge resistor, peak limiter returning to the pumping node
+     - 0.128 / 0.133 / 0.095 V
+     - 0.262 / 0.022 / 1.50 uA for the chain
+
+An unloaded half-wave peak detector built of the same LV devices reaches
+about 0.18 V at ss_cold, and the gate leakage of the wide rectifier pulls it
+to 0.12 to 0.15 V. Any pre-bias source and limiter built of these devices
+track each other, so ss_cold ends only about 0.035 V above ff_hot, where the
+safety rule allows about 0.12 V. By this analysis the row stays out of reach
+at ss_cold by about 20 times with the specified pre-bias, and short at tt.
+
+4.2 Stage nodes carrying the carrier
+------------------------------------
+
+With a 0.4 pF stage capacitor the stage nodes reached ground only through
+the series stack of stage capacitors, and the wide rectifiers coupled 74 mV
+of carrier onto the middle node. A 1.5 pF stage capacitor brought that to
+30 mV and raised the chain current by about 1.5 times at the same pre-bias.
+
+4.3 Pre-bias runaway and a drain at 3.0 V
+-----------------------------------------
+
+An unrestricted charging diode drove the pre-bias to 0.44 V at a 3.0 V rail
+and 600 mV, far past the rectifier threshold. The 2 MOhm resistors and the
+peak limiters hold it near 0.05 V there. A first limiter from the stage top
+to the gate node formed a DC path through the charge resistor that sank
+about 0.36 uA a stage at 3.0 V, and was removed.
+
+4.4 Multiplier sinking at 3.0 V
+-------------------------------
+
+At a held 3.0 V rail and 600 mV the multiplier sinks about 0.2 uA (rail30,
+tt). The diode-gated chain only just reaches 3.0 V, and each pre-bias
+network returns about 0.1 uA backwards across its rectifier there. The row
+mult_delivers_30 and the clamp_open fault stay open on this.
+
+4.5 Planted pre-bias fault not caught
+-------------------------------------
+
+The planted fault reverses the diode that charges the pre-bias of M2 in
+every stage, so that it would charge the gate towards the pumping node's
+positive peak. At 200 mV that peak lies less than the diode's threshold
+above the cathode, so the reversed diode still leaves the gate below it,
+and the chain keeps most of its gain. The pre-bias search of the rail
+benches does not resolve the flat 200 mV balance either. On patched and
+clean copies the prebias bench at tt gave a gain of 22 with the fault and
+14 without (schematic), both far above 1.3, so the fault stays listed as not
+caught.

@@ -41,21 +41,30 @@ once.
 
 ## 3. Design
 
-Each of the eight rectifiers is an LV PMOS in its own n-well, with the well
-tied to its cathode. Its gate is held below the cathode by a small MIM
-capacitor, which a diode-connected PMOS charges through a high-ohmic poly
+Each of the eight rectifiers is an LV PMOS (128u/0.2u) in its own n-well,
+with the well tied to its cathode, and each stage is pumped through a 2.4 pF
+MIM capacitor. A rectifier's gate is held below its cathode by a 0.6 pF MIM
+capacitor, which a diode-connected PMOS charges through a 2 MOhm poly
 resistor on the negative half cycles of the stage's own pumping node. The
 capacitor returns to the rectifier's own cathode, so the pre-bias does not
-grow with the height of the stage. A weak bleeder and a limiter that opens
-with the stage voltage keep the pre-bias near 0.1 V at a 3.0 V rail. The
-clamp is a stack of three diode-connected HV NMOS. The power-good detector
-compares a PMOS diode against a sink of long NMOS segments and switches part
-of the sink out once pg is high, which sets the hysteresis. The load switch
-is a 100 um HV PMOS driven by a NAND of pg and the inverted pd.
+grow with the height of the stage. A short-channel bleeder and a peak
+limiter hold the pre-bias near 0.05 V at a 3.0 V rail and 600 mV. The clamp
+is a stack of three diode-connected HV NMOS. The power-good detector
+compares a PMOS diode against a sink of long NMOS segments, switches a
+second diode in once pg is high for the hysteresis, and drives pg through a
+Schmitt trigger. The load switch is a 100 um HV PMOS driven by a NAND of pg
+and the inverted pd.
 
 The schematics carry estimated wire loads and the n-well to substrate
 junction of every rectifier well as cap_cpara, because neither the PSP model
 nor Magic's extraction of this PDK contains that junction.
+
+The benches hold the pin amplitude to 0.5 % by levelling the source EMF in
+short runs. The pre-bias capacitors settle over about a millisecond, so the
+held-rail benches search their steady state in short runs with each
+pre-bias held behind 100 kOhm, and preset them there for the final run. At
+200 mV that balance is too flat for the search to resolve (see the design
+failure notes), and the pre-bias then stays near its preset of 0.128 V.
 
 RESULTS_SECTION
 
