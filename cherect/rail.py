@@ -338,23 +338,26 @@ def _power(history):
 
 
 def _next_emf(history, target, power=None):
-    """Next EMF: log-log interpolation once runs lie on both sides of the target, else a bounded secant step.
+    """Next EMF: a secant step on log amplitude against log EMF, kept inside the runs that bracket the target.
 
     The chain limits the carrier once its rectifiers conduct hard, so the
-    amplitude can barely move over a decade of EMF; a step is therefore
-    held within a factor of four.
+    amplitude can barely move over a decade of EMF; a step without a
+    bracket is therefore held within a factor of four.
     """
     emf, amplitude = history[-1]
+    step = (target / amplitude) ** (1 / (power or _power(history)))
+    following = emf * min(EMF_STEP, max(1 / EMF_STEP, step))
     below = [point for point in history if 0 < point[1] < target]
     above = [point for point in history if point[1] >= target]
     if below and above and power is None:
         (emf_low, low), (emf_high, high) = max(below, key=lambda point: point[1]), min(above, key=lambda point: point[1])
+        if min(emf_low, emf_high) < following < max(emf_low, emf_high):
+            return following
         if emf_low != emf_high and high > low:
             slope = math.log(high / low) / math.log(emf_high / emf_low)
             if slope > 0:
                 return emf_low * math.exp(math.log(target / low) / slope)
-    step = (target / amplitude) ** (1 / (power or _power(history)))
-    return emf * min(EMF_STEP, max(1 / EMF_STEP, step))
+    return following
 
 
 def _next_hold(history, value, current):

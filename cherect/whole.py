@@ -139,8 +139,12 @@ def whole(path, folder):
     measure.report("vload_v", measure.cycle_mean(time, vload, deck.frequency, final.start, final.end))
     measure.report("pg_edges", len(changes))
     measure.report("vfall_v", vfall)
+
+    # A macro that never wakes has no hold margin; its other figures already
+    # fail their rows, so the run ends without that figure and says why.
     if not rises:
-        raise MeasureError(f"pg never rises; the rail ends at {vstore[-1]:.3f} V")
+        print(f"whole: pg never rises; the rail ends at {vstore[-1]:.3f} V, so hold_margin_v has no value", file=sys.stderr)
+        return
     measure.report("twake_us", rises[0] * 1e6)
     measure.report("hold_margin_v", float(vstore[time >= rises[0]].min()) - vfall)
 

@@ -136,12 +136,14 @@ affected, but the printed available power (pav_dbm) is high at those points.
 2.6 Final run that drifts off its level
 ---------------------------------------
 
-At a 3.0 V rail the free final run settled 1 % above the amplitude that the
-held short runs had levelled (rail30, tt), because the held and the free
-circuit load the carrier slightly differently. A final run that misses by
-more than 0.5 % is now made once more from its own end state with its EMF
-corrected, and a second miss fails the bench. This lengthens rail30 to about
-6 minutes.
+The held pre-bias search moved the pre-bias by up to 35 mV after the
+levelling (rail04, ff_hot), and a shallower pre-bias loads the carrier
+less, so the free final run came out 12 % above its level. At a 3.0 V rail
+the held and the free circuit also load the carrier about 1 % apart
+(rail30, tt). The EMF is now scaled in proportion from the last held run,
+and a final run that misses by more than 0.5 % is made again from its own
+end state with its EMF stepped from the finals so far, three finals at the
+most. This lengthens a held-rail bench to between 4 and 10 minutes.
 
 2.7 Levelling against a limiting chain
 --------------------------------------
@@ -253,3 +255,15 @@ benches does not resolve the flat 200 mV balance either. On patched and
 clean copies the prebias bench at tt gave a gain of 22 with the fault and
 14 without (schematic), both far above 1.3, so the fault stays listed as not
 caught.
+
+4.6 No start-up at ss_cold
+--------------------------
+
+In the whole-circuit run at ss_cold the carrier is levelled to 600 mV with
+the rail held at 1.3 V, where the macro takes no current while pg is low.
+From the 0.7 V preset the chain loads the pin harder, the amplitude falls
+to about 330 mV, and at that level the chain delivers less than the clamp,
+detector and its own reverse current take (rail04 at ss_cold already
+sinks 0.02 uA at 200 mV). The rail falls to 0.03 V and pg never rises. This
+is the rail-current shortfall of 4.1 seen from the whole circuit, and the
+function, one_wake and hold_margin rows stay open on it at ss_cold.
