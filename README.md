@@ -69,14 +69,12 @@ failure notes), and the pre-bias then stays near its preset of 0.128 V.
 ## 4. Results
 
 The figures below come from `make test` run by `.ci/run` in a clean clone
-of commit 4de95d2, on the schematic at every corner (tt at 27 C; ss_cold,
-ss with slow passives at 0 C; ff_hot, ff with fast passives at 70 C). No
-figure comes from an extracted layout or from the model, since neither
-exists yet. The whole-circuit figures at ss_cold come from a later
-`signoff sim signoff/cherect.toml whole --corner ss_cold` after a fix to
-the bench's levelling, also on the schematic. There the chain cannot
-charge the rail from its 0.7 V preset, which falls to 0.03 V, so pg never
-rises.
+of commit a55515a with an empty HOME, on the schematic at every corner (tt
+at 27 C; ss_cold, ss with slow passives at 0 C; ff_hot, ff with fast
+passives at 70 C). No figure comes from an extracted layout or from the
+model, since neither exists yet. At ss_cold the chain cannot charge the rail
+from its 0.7 V preset in the whole-circuit run; the rail falls to 0.03 V and
+pg never rises.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |-----|-------|----|---------|--------|--------|
@@ -119,7 +117,7 @@ on the way are described in `doc/design_failures.rst`.
 The slowest bench is whole, which took about 16 minutes at one corner in
 that CI run (three corners in parallel on 8 cores), followed by the
 held-rail benches at 5 to 10 minutes a corner. The whole of `.ci/run` took
-32 minutes, above the 30 minutes aimed at.
+33 minutes, above the 30 minutes aimed at.
 
 
 ## 5. Use
