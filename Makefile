@@ -13,7 +13,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists schematics demo test pytest signoff clean
+.PHONY: all netlists schematics deps demo test pytest signoff presets clean
 
 all: netlists
 
@@ -46,10 +46,18 @@ build/xschem/%.spice: xschem/%.sch xschem/xschemrc
 # Benches and checks
 # ---------------------------------------------------------------------------
 
-demo: netlists
-	$(SIGNOFF) sim signoff/cherect.toml rail04 --corner tt
+# Python packages of the measurement code and its tests
+deps: build/deps.stamp
 
-pytest:
+build/deps.stamp: requirements.txt
+	@mkdir -p build
+	$(PYTHON) -m pip install -q --no-cache-dir --disable-pip-version-check -r requirements.txt
+	@touch $@
+
+demo: netlists deps
+	$(PYTHON) -m cherect.demo
+
+pytest: deps
 	$(PYTHON) -m pytest -q tests
 
 signoff: netlists
@@ -59,6 +67,11 @@ signoff: netlists
 	echo "--- signoff/pending"; cat signoff/pending; exit $$status
 
 test: netlists pytest signoff
+
+# rail04 and rail30 from presets 50 mV below and above the balance at every
+# corner, recorded in runs/presets.txt; not part of test
+presets: netlists deps
+	$(PYTHON) -m cherect.presets runs/presets.txt
 
 clean:
 	rm -rf build

@@ -27,6 +27,7 @@ vrail vout 0    {rail}
 
 *@ carrier  rfin  0.2  900meg
 *@ emf      emf   50
+*@ worse    low
 *@ hold     pa1   xdut.x1.p        xdut.x1.ga       prebias
 *@ hold     pa2   xdut.x2.p        xdut.x2.ga       prebias
 *@ hold     pa3   xdut.x3.p        xdut.x3.ga       prebias

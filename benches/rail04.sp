@@ -14,7 +14,8 @@
 .param n1  = 0.1    n2 = 0.2    n3 = 0.3
 
 * source, macro, held rail, awake, tag load
-xsrc  rfin  0     rfsource emf={emf}
+xsrc  rfsrc 0     rfsource emf={emf}
+vpin  rfsrc rfin  0
 xdut  rfin  vstore vload pg pd 0 cherect
 vrail vstore 0    {rail}
 vpd   pdrive 0    0
@@ -30,6 +31,10 @@ ctag  vload 0     2p
 
 *@ carrier  rfin  0.2  900meg
 *@ emf      emf   50
+*@ pin      vpin
+*@ worse    low
+*@ efficiency eff_pct iout_ua rail
+*@ vth      sg13_lv_pmos 128u 0.2u 16
 *@ hold     pa1   xdut.xmult.x1.p  xdut.xmult.x1.ga prebias
 *@ hold     pa2   xdut.xmult.x2.p  xdut.xmult.x2.ga prebias
 *@ hold     pa3   xdut.xmult.x3.p  xdut.xmult.x3.ga prebias

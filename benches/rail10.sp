@@ -14,7 +14,8 @@
 .param n1  = 0.25   n2 = 0.5    n3 = 0.75
 
 * source, macro, held rail, awake, tag load
-xsrc  rfin  0     rfsource emf={emf}
+xsrc  rfsrc 0     rfsource emf={emf}
+vpin  rfsrc rfin  0
 xdut  rfin  vstore vload pg pd 0 cherect
 vrail vstore 0    {rail}
 vpd   pdrive 0    0
@@ -30,6 +31,9 @@ ctag  vload 0     2p
 
 *@ carrier  rfin  0.4  900meg
 *@ emf      emf   50
+*@ pin      vpin
+*@ worse    low
+*@ efficiency eff_pct iout_ua rail
 *@ hold     pa1   xdut.xmult.x1.p  xdut.xmult.x1.ga prebias
 *@ hold     pa2   xdut.xmult.x2.p  xdut.xmult.x2.ga prebias
 *@ hold     pa3   xdut.xmult.x3.p  xdut.xmult.x3.ga prebias

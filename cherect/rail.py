@@ -12,31 +12,40 @@
 # wins). Lines starting with "*@" steer the driver and are comments to
 # ngspice:
 #
-#   *@ carrier  NODE AMPLITUDE FREQUENCY           levelled carrier at NODE
-#   *@ emf      PARAM RESISTANCE                   source EMF and resistance
-#   *@ hold     PARAM NODE NODE [prebias]          held in the search runs
-#   *@ follow   PARAM EXPRESSION                   set from the last run
-#   *@ mean     NAME EXPRESSION SCALE              window average, printed
-#   *@ stress   NAME NODE NODE ...                 largest voltage across nodes
+#   *@ carrier    NODE AMPLITUDE FREQUENCY         levelled carrier at NODE
+#   *@ emf        PARAM RESISTANCE                 source EMF and resistance
+#   *@ pin        SOURCE                           0 V ammeter into the carrier node
+#   *@ hold       PARAM NODE NODE [prebias]        balance found in the search runs
+#   *@ worse      low | high                       bracket end that the rows are judged at
+#   *@ preset     CORNER PARAM=VALUE ...           start values at one corner
+#   *@ follow     PARAM EXPRESSION                 set from the last run
+#   *@ mean       NAME EXPRESSION SCALE            window average, printed
+#   *@ stress     NAME NODE NODE ...               largest voltage across nodes
+#   *@ efficiency NAME MEAN PARAM                  MEAN x PARAM volts over pin power, in %
+#   *@ vth        MODEL W L NG                     |Vth| of a PMOS by a DC run, printed
 #
-# A hold puts a source of PARAM volts, behind 100 kOhm, between its two
-# nodes in the short search runs, and moves PARAM by secant steps until the
-# source's average current is zero, which is the steady state of a node that
-# would otherwise take far longer than any run to settle. The final run has
-# no such source, so the deck's .ic lines must set the nodes from PARAM. A
-# follow PARAM takes the window average of its EXPRESSION after each search
-# run, so each run starts where the last one ended. Holds marked prebias give
-# prebias_max_v and prebias_drift_mv. Expressions are sums of saved vectors
-# with optional factors, for example v(x1.p)-v(x1.ga) or
-# 1e9*i(vclamp)+1e9*i(vmult).
-# Several stress lines under one NAME print their largest value.
+# A hold puts a source of PARAM volts, behind 1 MOhm, between its two nodes
+# in the short search runs, and reads that source's branch current. The
+# steady state of the node is where that current changes sign, which is
+# bracketed to 1 mV; the final run has no such source and starts each node
+# at the end of its bracket that the deck names worse. The deck's .ic lines
+# must therefore set the held nodes from PARAM. A follow PARAM takes the
+# window average of its EXPRESSION after each run, so each run starts where
+# the last one ended. Holds marked prebias give prebias_max_v. Expressions
+# are sums of saved vectors with optional factors, for example
+# v(x1.p)-v(x1.ga) or 1e9*i(vclamp)+1e9*i(vmult). CHERECT_PRESET_SHIFT moves
+# every pre-bias preset by that many volts, so that make presets can show
+# that the figures do not follow the presets.
 
 import argparse
+import ast
 import math
+import operator
 import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -53,19 +62,25 @@ FINAL_WINDOW = 200
 STEPS_PER_CYCLE = 50
 LEVEL_RUNS = 4
 LEVEL_TOLERANCE = 0.005
-DRIFT_LIMIT = 1e-3
-HOLD_STEP = 0.05
-HOLD_PROBE = 0.01
 EMF_STEP = 4.0
-HOLD_OHMS = 100e3
-HOLD_RUNS = 4
+HOLD_OHMS = 1e6
+SEARCH_ABSTOL = 1e-14
+SEARCH_RUNS = 8
+RESOLUTION = 1e-3
+HOLD_STEP = 0.05
+BALANCE_SLOPE = -10e-9
+HELD_LIMIT = 10e-12
 FINAL_RUNS = 3
-HOLD_CURRENT = 0.2e-9
+START_TOLERANCE = 2e-3
 
 ERRORS = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|"
                     r"interrupted due to error|Timestep too small|no such command|"
                     r"is not a valid .* line, ignored|^Undefined parameter|Unable to open input file|"
                     r"^Too (few|many) parameters for subcircuit", re.M)
+
+# A failed operating point falls back to a transient start, which ignores
+# every .ic line, so such a run reports a circuit other than the preset one.
+FALLBACK = re.compile(r"gmin stepping failed|source stepping failed|transient op started", re.I)
 
 
 class RailError(Exception):
@@ -108,10 +123,16 @@ class Deck:
     frequency: float = 0.0
     emf: str = ""
     resistance: float = 0.0
+    pin: str = ""
+    worse: str = ""
     holds: list = field(default_factory=list)
     follows: list = field(default_factory=list)
     means: list = field(default_factory=list)
     stresses: list = field(default_factory=list)
+    efficiencies: list = field(default_factory=list)
+    presets: dict = field(default_factory=dict)
+    starts: list = field(default_factory=list)
+    vth: tuple = ()
 
 
 def number(text):
@@ -150,12 +171,20 @@ def read_deck(path):
                     deck.defaults[name.lower()] = number(value)
                 except RailError:
                     pass
+        if lower.startswith(".ic"):
+            deck.starts += _initial_conditions(deck, line)
         deck.lines.append(line)
     if not deck.node or not deck.emf:
         raise RailError(f"{path}: the deck needs '*@ carrier' and '*@ emf' lines")
+    if deck.holds and deck.worse not in ("low", "high"):
+        raise RailError(f"{path}: a deck with holds needs '*@ worse low' or '*@ worse high'")
     for name in [deck.emf] + [item.param for item in deck.holds + deck.follows]:
         if name not in deck.defaults:
             raise RailError(f"{path}: parameter {name} has no numeric .param default")
+    for corner, values in deck.presets.items():
+        unknown = sorted(set(values) - set(deck.defaults))
+        if unknown:
+            raise RailError(f"{path}: preset of {corner} names parameters with no .param default: {', '.join(unknown)}")
     return deck
 
 
@@ -166,8 +195,21 @@ def _directive(deck, words, line):
             deck.node, deck.amplitude, deck.frequency = words[1], number(words[2]), number(words[3])
         elif kind == "emf":
             deck.emf, deck.resistance = words[1].lower(), number(words[2])
+        elif kind == "pin":
+            deck.pin = words[1].lower()
         elif kind == "hold":
             deck.holds.append(Hold(words[1].lower(), words[2].lower(), words[3].lower(), "prebias" in [w.lower() for w in words[4:]]))
+        elif kind == "worse":
+            deck.worse = words[1].lower()
+        elif kind == "preset":
+            values = deck.presets.setdefault(words[1].lower(), {})
+            for pair in words[2:]:
+                name, equals, value = pair.partition("=")
+                if not equals:
+                    raise RailError(f"{deck.path}: {pair!r} in {line!r} is not PARAM=VALUE")
+                values[name.lower()] = number(value)
+            if len(words) < 3:
+                raise IndexError
         elif kind == "follow":
             deck.follows.append(Follow(words[1].lower(), words[2]))
         elif kind == "mean":
@@ -176,17 +218,52 @@ def _directive(deck, words, line):
             if len(words) < 4:
                 raise IndexError
             deck.stresses.append((words[1], words[2:]))
+        elif kind == "efficiency":
+            deck.efficiencies.append((words[1], words[2], words[3].lower()))
+        elif kind == "vth":
+            deck.vth = (words[1], words[2], words[3], words[4])
         else:
             raise RailError(f"{deck.path}: unknown directive {line!r}")
     except IndexError:
         raise RailError(f"{deck.path}: too few words in {line!r}") from None
 
 
+def _initial_conditions(deck, line):
+    found = re.findall(r"v\(\s*([^()\s]+)\s*\)\s*=\s*(\{[^{}]*\}|'[^']*'|[^\s{}']+)", line[3:], re.I)
+    if not found:
+        raise RailError(f"{deck.path}: cannot read the .ic line {line!r}")
+    return [(node.lower(), value.strip("{}'")) for node, value in found]
+
+
+def preset_shift():
+    """Offset of every pre-bias preset, in volts, from CHERECT_PRESET_SHIFT (make presets sets it)."""
+    text = os.environ.get("CHERECT_PRESET_SHIFT", "").strip()
+    if not text:
+        return 0.0
+    try:
+        shift = float(text)
+    except ValueError:
+        raise RailError(f"CHERECT_PRESET_SHIFT={text!r} is not a number of volts") from None
+    if not math.isfinite(shift) or abs(shift) > 0.2:
+        raise RailError(f"CHERECT_PRESET_SHIFT={text!r} lies outside -0.2 to 0.2 V")
+    return shift
+
+
+def start_values(deck, corner=None):
+    """The deck's defaults with the presets of the corner laid over them."""
+    corner = (corner if corner is not None else os.environ.get("SIGNOFF_CORNER", "")).lower()
+    values = dict(deck.defaults)
+    values.update(deck.presets.get(corner, {}))
+    return values
+
+
 # ---------------------------------------------------------------------------
-# Expressions of saved vectors
+# Expressions
 # ---------------------------------------------------------------------------
 
 TERM = re.compile(r"\s*([-+]?)\s*(?:([0-9.]+(?:e[-+]?\d+)?)\s*\*\s*)?([vi]\([^()]+\))", re.I)
+OPERATORS = {ast.Add: operator.add, ast.Sub: operator.sub, ast.Mult: operator.mul, ast.Div: operator.truediv,
+             ast.USub: operator.neg, ast.UAdd: operator.pos}
 
 
 def terms(expression):
@@ -216,11 +293,38 @@ def _vector(vectors, name):
     return raw.vector(vectors, name)
 
 
+def parameter_value(expression, values):
+    """Value of a parameter expression such as p1-pa1 or 3*v0/8."""
+    def walk(node):
+        if isinstance(node, ast.Expression):
+            return walk(node.body)
+        if isinstance(node, ast.Constant) and isinstance(node.value, (int, float)):
+            return float(node.value)
+        if isinstance(node, ast.Name):
+            if node.id.lower() not in values:
+                raise RailError(f"{expression!r} names {node.id}, which has no value")
+            return values[node.id.lower()]
+        if isinstance(node, ast.BinOp) and type(node.op) in OPERATORS:
+            return OPERATORS[type(node.op)](walk(node.left), walk(node.right))
+        if isinstance(node, ast.UnaryOp) and type(node.op) in OPERATORS:
+            return OPERATORS[type(node.op)](walk(node.operand))
+        raise RailError(f"cannot evaluate {expression!r}")
+    try:
+        return walk(ast.parse(expression.strip(), mode="eval"))
+    except SyntaxError:
+        try:
+            return number(expression)
+        except RailError:
+            raise RailError(f"cannot evaluate {expression!r}") from None
+
+
 def saved(deck, held=False):
-    names = {f"v({deck.node})"}
+    names = {f"v({deck.node})"} | {f"v({node})" for node, _ in deck.starts}
     expressions = [item.expression for item in deck.holds + deck.follows] + [mean[1] for mean in deck.means]
     if held:
         names |= {f"i({hold.source})" for hold in deck.holds}
+    if deck.pin:
+        names.add(f"i({deck.pin})")
     for expression in expressions:
         names |= {name for _, name in terms(expression)}
     for _, nodes in deck.stresses:
@@ -242,12 +346,49 @@ def environment():
     return Path(header), Path(netlist), Path(os.environ.get("SIGNOFF_DIR", "."))
 
 
-def simulate(deck, values, cycles, name, folder=None, held=False):
+def check_log(text, source):
+    """A run fails on a simulator error and on an operating point that fell back to a transient start."""
+    lines = text.splitlines()
+    problems = [line.strip() for line in lines if ERRORS.search(line)]
+    if problems:
+        raise RailError(f"ngspice failed on {source}: {'; '.join(problems[:2])}")
+    fallback = [line.strip() for line in lines if FALLBACK.search(line)]
+    if fallback:
+        raise RailError(f"{source}: the operating point fell back to a transient start, so its .ic lines "
+                        f"were ignored ({'; '.join(fallback[:3])})")
+
+
+def check_start(deck, values, vectors, tolerance=START_TOLERANCE):
+    """Every node that the deck presets must start at its preset."""
+    missed = []
+    for node, expression in deck.starts:
+        expected = parameter_value(expression, values)
+        reached = float(raw.vector(vectors, f"v({node})")[0])
+        if not math.isfinite(reached) or abs(reached - expected) > tolerance:
+            missed.append(f"v({node}) = {reached:.4f} V against {expected:.4f} V")
+    if missed:
+        raise RailError(f"{deck.path.name}: the run does not start at its presets: {'; '.join(missed[:4])}"
+                        + (f" and {len(missed) - 4} more" if len(missed) > 4 else ""))
+
+
+def run_ngspice(source, folder, raw_name=None):
+    """One batch run of a written deck; returns its log text, after the log checks."""
+    command = ["ngspice", "-b"] + (["-r", raw_name] if raw_name else []) + [Path(source).name]
+    done = subprocess.run(command, cwd=folder, capture_output=True, text=True)
+    text = done.stdout + done.stderr
+    (Path(folder) / f"{Path(source).stem}.log").write_text(text)
+    if done.returncode != 0:
+        raise RailError(f"ngspice failed on {source}: exit code {done.returncode}")
+    check_log(text, source)
+    return text
+
+
+def simulate(deck, values, cycles, name, folder=None, held=False, tmax=None, steps=None):
     """One transient run of the deck with its parameters overridden; returns the raw vectors."""
     header, netlist, default = environment()
     folder = Path(folder or default)
     period = 1 / deck.frequency
-    step = period / STEPS_PER_CYCLE
+    step = period / (steps or STEPS_PER_CYCLE)
     body = [f"* {deck.path.name} run {name}", f".include {header.resolve()}", f".include {netlist.resolve()}"]
     body += deck.lines
     if held:
@@ -257,26 +398,22 @@ def simulate(deck, values, cycles, name, folder=None, held=False):
         for hold in deck.holds:
             body += [f"{hold.source} {hold.plus} {hold.source}_n {{{hold.param}}}",
                      f"r{hold.source[1:]} {hold.source}_n {hold.minus} {HOLD_OHMS:g}"]
+        body.append(f".option abstol={SEARCH_ABSTOL:g}")
     body.append(".param " + " ".join(f"{key}={value:.9g}" for key, value in values.items()))
     # ngspice forgets one of several twice-defined parameters unless more follow
     body.append(".param " + " ".join(f"rail_spare{index}=0" for index in range(20)))
     body.append(".save " + " ".join(saved(deck, held)))
-    body.append(f".tran {step:.6g} {cycles * period:.9g} 0 {step:.6g}")
+    body.append(f".tran {step:.6g} {cycles * period:.9g} 0 {tmax or step:.6g}")
     body.append(".end")
     source = folder / f"{name}.sp"
     output = folder / f"{name}.raw"
-    log = folder / f"{name}.log"
     source.write_text("\n".join(body) + "\n")
     output.unlink(missing_ok=True)
-    done = subprocess.run(["ngspice", "-b", "-r", output.name, source.name], cwd=folder,
-                          capture_output=True, text=True)
-    log.write_text(done.stdout + done.stderr)
-    problems = [line for line in (done.stdout + done.stderr).splitlines() if ERRORS.search(line)]
-    if done.returncode != 0 or problems:
-        raise RailError(f"ngspice failed on {source}: {'; '.join(problems[:2]) or f'exit code {done.returncode}'}")
+    run_ngspice(source, folder, output.name)
     vectors = raw.read(output)
     if "time" not in vectors:
         raise RailError(f"{output}: no transient in the raw file")
+    check_start(deck, deck.defaults | values, vectors)
     return vectors
 
 
@@ -288,9 +425,9 @@ class Run:
     start: float
     end: float
     amplitude: float
-    drifts: dict
     currents: dict = field(default_factory=dict)
     means: dict = field(default_factory=dict)
+    balances: dict = field(default_factory=dict)
 
 
 def examine(deck, values, vectors, window, held=False):
@@ -298,16 +435,13 @@ def examine(deck, values, vectors, window, held=False):
     start, end = measure.window(time, deck.frequency, window)
     carrier = evaluate(vectors, f"v({deck.node})")
     amplitude = measure.amplitude(time, carrier, deck.frequency, start, end)
-    drifts = {}
     currents, means = {}, {}
-    for hold in deck.holds:
-        if held:
+    if held:
+        for hold in deck.holds:
             currents[hold.param] = measure.cycle_mean(time, evaluate(vectors, f"i({hold.source})"), deck.frequency, start, end)
-        else:
-            drifts[hold.param] = measure.drift(time, evaluate(vectors, hold.expression), deck.frequency, start, end)
     for follow in deck.follows:
         means[follow.param] = measure.cycle_mean(time, evaluate(vectors, follow.expression), deck.frequency, start, end)
-    return Run(deck, dict(values), vectors, start, end, amplitude, drifts, currents, means)
+    return Run(deck, dict(values), vectors, start, end, amplitude, currents, means)
 
 
 # ---------------------------------------------------------------------------
@@ -360,104 +494,288 @@ def _next_emf(history, target, power=None):
     return following
 
 
-def _next_hold(history, value, current):
-    """Next held voltage, aiming the holding source's current at zero.
+# ---------------------------------------------------------------------------
+# Balance of the held nodes
+# ---------------------------------------------------------------------------
+
+class Balance:
+    """Points (held volts, net charge current) of one node, and the bracket of its zero.
 
     A positive current means that the network pulls charge out of the minus
-    node, so that the held voltage would grow if let go. The slope is fitted
-    over every run so far, because the currents near the balance are small
-    enough for one pair of runs to give its sign wrong. Where even the fit
-    gives no restoring slope, the node keeps its best value so far.
+    node, so that the held voltage would grow if let go. A stable balance
+    therefore has a positive current below it and a negative one above.
     """
-    history.append((value, current))
-    if abs(current) <= HOLD_CURRENT:
-        return value
-    if len(history) == 1:
-        return value + math.copysign(HOLD_PROBE, current)
-    volts = np.array([point[0] for point in history])
-    amps = np.array([point[1] for point in history])
-    slope = np.polyfit(volts, amps, 1)[0] if np.ptp(volts) > 0 else 0.0
-    if slope >= 0:
-        return min(history, key=lambda point: abs(point[1]))[0]
-    return value + max(-HOLD_STEP, min(HOLD_STEP, -current / slope))
+
+    def __init__(self, name):
+        self.name = name
+        self.points = []
+
+    def add(self, volts, current):
+        if not (math.isfinite(volts) and math.isfinite(current)):
+            raise RailError(f"{self.name}: the held current at {volts:.4g} V is not finite")
+        self.points.append((float(volts), float(current)))
+
+    def bracket(self):
+        """Narrowest pair of neighbouring points with a positive current below a negative one, or None."""
+        ordered = sorted(self.points)
+        pairs = [(low, high) for low, high in zip(ordered, ordered[1:]) if low[1] > 0 and high[1] < 0]
+        return min(pairs, key=lambda pair: pair[1][0] - pair[0][0]) if pairs else None
+
+    def resolved(self, resolution=RESOLUTION):
+        found = self.bracket()
+        return found is not None and found[1][0] - found[0][0] <= resolution * (1 + 1e-9)
+
+    def slope(self):
+        """Conductance fitted over the points, or the designed one where the fit gives no restoring slope."""
+        volts = np.array([point[0] for point in self.points])
+        amps = np.array([point[1] for point in self.points])
+        if len(volts) > 1 and np.ptp(volts) > 0:
+            fitted = float(np.polyfit(volts, amps, 1)[0])
+            if fitted < 0:
+                return fitted
+        return BALANCE_SLOPE
+
+    def following(self, resolution=RESOLUTION):
+        """Next held value: towards a bracket first, then inside it until it is no wider than the resolution."""
+        found = self.bracket()
+        if found is None:
+            positive = [point for point in self.points if point[1] > 0]
+            negative = [point for point in self.points if point[1] < 0]
+            if positive and not negative:
+                volts, current = max(positive)
+            elif negative and not positive:
+                volts, current = min(negative)
+            else:
+                # currents of both signs but no stable pair: step out of the
+                # highest point that still pulls up
+                volts, current = max(positive)
+            # a zero predicted within the resolution is stepped over by just
+            # under it, so that a good preset ends in two runs
+            distance = abs(current / self.slope())
+            step = 0.95 * resolution if distance < 0.8 * resolution else min(HOLD_STEP, 1.25 * distance + resolution / 2)
+            return volts + math.copysign(step, current)
+        (low, low_current), (high, high_current) = found
+        if high - low <= resolution * (1 + 1e-9):
+            return self.end("low") if abs(low_current) <= abs(high_current) else self.end("high")
+        zero = low + low_current * (high - low) / (low_current - high_current)
+        width = high - low
+        if width > 4 * resolution:
+            # a wide bracket is cut at least an eighth from either end, so
+            # that an end which interpolation never moves still closes in
+            return min(max(zero, low + width / 8), high - width / 8)
+        near = 0.9 * resolution
+        if zero - low <= near:
+            return low + near
+        if high - zero <= near:
+            return high - near
+        return zero - near / 2
+
+    def check_noise(self, resolution=RESOLUTION, span=5e-3):
+        """The points near the bracket must lie on a restoring line, within less than one bracket of current.
+
+        A sign change inside the noise of the held current is no balance, so
+        a search that stops there fails.
+        """
+        low, high = self.end("low"), self.end("high")
+        middle = (low + high) / 2
+        near = [point for point in self.points if abs(point[0] - middle) <= span]
+        if len({point[0] for point in near}) < 3:
+            return
+        volts = np.array([point[0] for point in near])
+        amps = np.array([point[1] for point in near])
+        slope, offset = np.polyfit(volts, amps, 1)
+        scatter = float(np.sqrt(np.mean((amps - (slope * volts + offset)) ** 2)))
+        if slope >= 0 or scatter > 0.5 * abs(slope) * resolution:
+            raise RailError(f"{self.name}: the held current scatters by {scatter * 1e12:.2f} pA about a slope of "
+                            f"{slope * 1e9:.3f} nS, more than half of one {resolution * 1e3:g} mV bracket, "
+                            f"so the sign change lies inside the noise ({self.describe()})")
+
+    def end(self, worse):
+        found = self.bracket()
+        if found is None:
+            raise RailError(f"{self.name}: no sign change of the held current in {len(self.points)} runs "
+                            f"({self.describe()}), so the node has no balance here")
+        return found[0][0] if worse == "low" else found[1][0]
+
+    def end_current(self, worse):
+        found = self.bracket()
+        return found[0][1] if worse == "low" else found[1][1]
+
+    def describe(self):
+        return ", ".join(f"{volts * 1e3:.2f} mV: {current * 1e12:+.2f} pA" for volts, current in sorted(self.points))
 
 
-def _searched(hold_history):
-    """Whether the hold search ran at least one short run of its own."""
-    return any(len(history) > 1 for history in hold_history.values())
+def find_balance(start, measure_currents, first=None, runs=SEARCH_RUNS, resolution=RESOLUTION, report=None):
+    """Bracket the zero of each held node's current to the resolution; returns a Balance for each node.
+
+    measure_currents takes the held values and returns the held currents of
+    one run. first holds the currents of a run already made at start.
+    """
+    balances = {name: Balance(name) for name in start}
+    values = dict(start)
+    if first is not None:
+        for name in start:
+            balances[name].add(values[name], first[name])
+    for attempt in range(runs + 1):
+        if first is not None or attempt:
+            if all(balance.resolved(resolution) for balance in balances.values()):
+                for balance in balances.values():
+                    balance.check_noise(resolution)
+                return balances
+            if attempt == runs:
+                break
+            values = {name: balance.following(resolution) for name, balance in balances.items()}
+        currents = measure_currents(values)
+        for name in start:
+            balances[name].add(values[name], currents[name])
+        if report:
+            report(attempt + 1, values, currents)
+    for balance in balances.values():
+        balance.end("low")
+    open_ = [f"{balance.name} ({balance.describe()})" for balance in balances.values() if not balance.resolved(resolution)]
+    if open_:
+        raise RailError(f"the balance is not bracketed to {resolution * 1e3:g} mV in {runs} runs: {'; '.join(open_[:3])}")
+    return balances
 
 
-def level(deck, folder=None, tag=None, cycles=FINAL_CYCLES, window=FINAL_WINDOW):
-    """Level the carrier and find the held nodes in short runs, then make the final run."""
+def level(deck, folder=None, tag=None, cycles=FINAL_CYCLES, window=FINAL_WINDOW, steps=None):
+    """Level the carrier, bracket the held nodes in short runs, then make the final run."""
     deck = read_deck(deck) if not isinstance(deck, Deck) else deck
     tag = tag or deck.path.stem
-    values = {deck.emf: deck.defaults[deck.emf]}
-    values |= {item.param: deck.defaults[item.param] for item in deck.holds + deck.follows}
+    corner = os.environ.get("SIGNOFF_CORNER", "").lower()
+    steered = {deck.emf} | {item.param for item in deck.holds + deck.follows} | set(deck.presets.get(corner, {}))
+    values = {key: value for key, value in start_values(deck, corner).items() if key in steered}
+    shift = preset_shift()
+    values |= {hold.param: values[hold.param] + shift for hold in deck.holds if hold.prebias}
     emf_history = []
-    hold_history = {hold.param: [] for hold in deck.holds}
     held = bool(deck.holds)
 
     for attempt in range(LEVEL_RUNS):
-        vectors = simulate(deck, values, SHORT_CYCLES, f"{tag}_level{attempt + 1}", folder, held)
+        vectors = simulate(deck, values, SHORT_CYCLES, f"{tag}_level{attempt + 1}", folder, held, steps=steps)
         run = examine(deck, values, vectors, SHORT_WINDOW, held)
         error = measure.level_error(run.amplitude, deck.amplitude)
         print(f"{tag} level {attempt + 1}: {deck.emf} = {values[deck.emf]:.6g}, amplitude {run.amplitude * 1e3:.3f} mV "
-              f"({error * 100:+.2f}%), " + ", ".join(f"{key} = {values[key] * 1e3:.2f} mV passes {current * 1e9:+.4f} nA"
-                                                    for key, current in run.currents.items()), file=sys.stderr)
-
+              f"({error * 100:+.2f}%)", file=sys.stderr)
         values |= run.means
         if abs(error) <= LEVEL_TOLERANCE / 4:
             break
         emf_history.append((values[deck.emf], run.amplitude))
         values[deck.emf] = _next_emf(emf_history, deck.amplitude)
+    levelled = run.values[deck.emf] == values[deck.emf]
 
-    # The held nodes are searched after the levelling, from its last run, at
-    # the levelled EMF. A deeper pre-bias loads the carrier, and that is
-    # corrected on the final run, whose amplitude the held runs cannot tell.
+    # The held nodes are bracketed at the levelled EMF, starting from the
+    # currents of the last levelling run where it was made at that EMF.
+    balances = {}
     if held:
-        for hold in deck.holds:
-            values[hold.param] = _next_hold(hold_history[hold.param], values[hold.param], run.currents[hold.param])
-    for attempt in range(HOLD_RUNS * held):
-        if hold_history and all(history and abs(history[-1][1]) <= HOLD_CURRENT for history in hold_history.values()):
-            break
-        vectors = simulate(deck, values, SHORT_CYCLES, f"{tag}_hold{attempt + 1}", folder, held)
-        run = examine(deck, values, vectors, SHORT_WINDOW, held)
-        print(f"{tag} hold {attempt + 1}: amplitude {run.amplitude * 1e3:.3f} mV, "
-              + ", ".join(f"{key} = {values[key] * 1e3:.2f} mV passes {current * 1e9:+.4f} nA"
-                          for key, current in run.currents.items()), file=sys.stderr)
-        for hold in deck.holds:
-            values[hold.param] = _next_hold(hold_history[hold.param], values[hold.param], run.currents[hold.param])
-        values |= run.means
+        counter = [0]
 
-    # The last held run shows how far the pre-bias moved the carrier, so the
-    # EMF is scaled from it in proportion, which undershoots a limiting chain
-    # rather than overshooting it.
-    if held and run.values[deck.emf] == values[deck.emf] and _searched(hold_history):
-        values[deck.emf] = _next_emf([(values[deck.emf], run.amplitude)], deck.amplitude, 1.0)
+        def measure_currents(trial):
+            nonlocal run
+            counter[0] += 1
+            values.update(trial)
+            vectors = simulate(deck, values, SHORT_CYCLES, f"{tag}_hold{counter[0]}", folder, True, steps=steps)
+            run = examine(deck, values, vectors, SHORT_WINDOW, True)
+            values.update(run.means)
+            # the pre-bias loads the carrier, so the EMF follows the amplitude
+            # in proportion while the search runs
+            if abs(measure.level_error(run.amplitude, deck.amplitude)) > LEVEL_TOLERANCE / 4:
+                values[deck.emf] = _next_emf([(values[deck.emf], run.amplitude)], deck.amplitude, 1.0)
+            return run.currents
 
-    # A final run that misses its level is made again from its own end state,
-    # with the EMF stepped from the finals so far, at most FINAL_RUNS in all.
+        def report(attempt, trial, currents):
+            print(f"{tag} hold {attempt}: amplitude {run.amplitude * 1e3:.3f} mV, "
+                  + ", ".join(f"{key} = {trial[key] * 1e3:.2f} mV passes {currents[key] * 1e12:+.2f} pA" for key in trial),
+                  file=sys.stderr)
+
+        start = {hold.param: values[hold.param] for hold in deck.holds}
+        balances = find_balance(start, measure_currents, run.currents if levelled else None, report=report)
+        for name, balance in balances.items():
+            print(f"{tag} balance {name}: {balance.end('low') * 1e3:.2f} to {balance.end('high') * 1e3:.2f} mV, "
+                  f"held {balance.end_current('low') * 1e12:+.2f} / {balance.end_current('high') * 1e12:+.2f} pA", file=sys.stderr)
+        values.update({name: balance.end(deck.worse) for name, balance in balances.items()})
+
+
+    # A final run that misses its level is made again with the EMF stepped
+    # from the finals so far, at most FINAL_RUNS in all.
     finals = []
     for attempt in range(FINAL_RUNS):
         name = f"{tag}_final" + (f"{attempt + 1}" if attempt else "")
-        vectors = simulate(deck, values, cycles, name, folder)
+        vectors = simulate(deck, values, cycles, name, folder, steps=steps)
         run = examine(deck, values, vectors, window)
         error = measure.level_error(run.amplitude, deck.amplitude)
         if abs(error) <= LEVEL_TOLERANCE or attempt == FINAL_RUNS - 1:
             break
         print(f"{tag} final {attempt + 1}: amplitude {run.amplitude * 1e3:.3f} mV ({error * 100:+.2f}%), made again", file=sys.stderr)
-        time = raw.vector(vectors, "time")
         finals.append((values[deck.emf], run.amplitude))
         values |= run.means
-        values |= {hold.param: measure.cycle_mean(time, evaluate(vectors, hold.expression), deck.frequency, run.start, run.end)
-                   for hold in deck.holds}
         values[deck.emf] = _next_emf(finals, deck.amplitude, None if len(finals) > 1 else 1.0)
+    run.balances = balances
     return run
+
+
+def replay(deck, run, folder=None, tag=None, cycles=FINAL_CYCLES, window=FINAL_WINDOW, steps=None):
+    """A second deck's final run at the EMF and presets that another deck was levelled and balanced at."""
+    deck = read_deck(deck) if not isinstance(deck, Deck) else deck
+    missing = sorted({deck.emf} | {item.param for item in deck.holds + deck.follows} - set(run.values))
+    if missing:
+        raise RailError(f"{deck.path.name} needs {', '.join(missing)}, which {run.deck.path.name} does not set")
+    values = {key: value for key, value in run.values.items() if key in deck.defaults}
+    vectors = simulate(deck, values, cycles, tag or f"{deck.path.stem}_final", folder, steps=steps)
+    found = examine(deck, values, vectors, window)
+    found.balances = run.balances
+    return found
+
+
+# ---------------------------------------------------------------------------
+# Threshold of the rectifier device
+# ---------------------------------------------------------------------------
+
+def threshold_voltage(model, width, length, fingers, folder=None):
+    """|Vth| of a PMOS: the source-gate voltage that passes 100 nA x W/L at 50 mV, bulk on source."""
+    header, netlist, default = environment()
+    folder = Path(folder or default)
+    ratio = number(width) / number(length)
+    lines = [f"* |Vth| of {model} {width}/{length}", f".include {header.resolve()}",
+             f"xm d g 0 0 {model} w={width} l={length} ng={fingers}",
+             "vd d 0 -0.05", "vg g 0 0", ".save i(vd) v(g)",
+             ".dc vg 0 -1.2 -0.002", ".end"]
+    source = folder / "vth_dc.sp"
+    source.write_text("\n".join(lines) + "\n")
+    (folder / "vth_dc.raw").unlink(missing_ok=True)
+    run_ngspice(source, folder, "vth_dc.raw")
+    vectors = raw.read(folder / "vth_dc.raw")
+    gate = -raw.vector(vectors, "v(g)")
+    current = np.abs(raw.vector(vectors, "i(vd)"))
+    target = 100e-9 * ratio
+    above = np.nonzero(current >= target)[0]
+    if len(above) == 0 or above[0] == 0:
+        raise RailError(f"the {model} DC run never passes {target * 1e6:.3g} uA, so it gives no threshold")
+    index = above[0]
+    # interpolate on log current, which is nearly straight below threshold
+    low, high = np.log(current[index - 1]), np.log(current[index])
+    return float(gate[index - 1] + (np.log(target) - low) * (gate[index] - gate[index - 1]) / (high - low))
 
 
 # ---------------------------------------------------------------------------
 # Figures
 # ---------------------------------------------------------------------------
+
+def phasor(time, values, frequency, start, end):
+    """Complex amplitude of the fundamental over whole cycles."""
+    measure._whole(frequency, start, end)
+    grid, samples = measure._inside(time, values, start, end)
+    rotation = np.exp(-2j * np.pi * frequency * grid)
+    return complex(2 * np.trapezoid(samples * rotation, grid) / (end - start))
+
+
+def pin_power(run):
+    """Real power into the carrier node from the fundamentals of its voltage and current."""
+    deck, vectors = run.deck, run.vectors
+    time = raw.vector(vectors, "time")
+    voltage = phasor(time, evaluate(vectors, f"v({deck.node})"), deck.frequency, run.start, run.end)
+    current = phasor(time, evaluate(vectors, f"i({deck.pin})"), deck.frequency, run.start, run.end)
+    return 0.5 * (voltage * current.conjugate()).real
+
 
 def figures(run):
     deck, vectors = run.deck, run.vectors
@@ -466,18 +784,24 @@ def figures(run):
     for name, expression, scale in deck.means:
         trace = evaluate(vectors, expression)
         found[name] = scale * measure.cycle_mean(time, trace, deck.frequency, run.start, run.end)
-    prebias = [(item.param, item.expression) for item in deck.holds if item.prebias]
+    prebias = [item.param for item in deck.holds if item.prebias and item.param in run.balances]
     if prebias:
-        levels = [abs(measure.cycle_mean(time, evaluate(vectors, expression), deck.frequency, run.start, run.end))
-                  for _, expression in prebias]
-        found["prebias_max_v"] = measure.worst(levels, "max")
-        found["prebias_drift_mv"] = 1e3 * measure.worst([abs(run.drifts[key]) for key, _ in prebias], "max")
+        found["prebias_max_v"] = measure.worst([abs(run.balances[name].end("high")) for name in prebias], "max")
+        found["held_pa"] = 1e12 * measure.worst([abs(balance.end_current(deck.worse)) for balance in run.balances.values()], "max")
     inside = (time >= run.start) & (time <= run.end)
     for name, nodes in deck.stresses:
         traces = np.array([evaluate(vectors, f"v({node})")[inside] for node in nodes])
         spread = float(np.max(traces.max(axis=0) - traces.min(axis=0)))
         found[name] = max(found.get(name, 0.0), spread)
     found["vpin_mv"] = run.amplitude * 1e3
+    if deck.pin:
+        found["pin_uw"] = pin_power(run) * 1e6
+        for name, mean, param in deck.efficiencies:
+            if mean not in found or param not in run.values:
+                raise RailError(f"{deck.path.name}: efficiency {name} needs the mean {mean} and the parameter {param}")
+            scale = next(item[2] for item in deck.means if item[0] == mean)
+            delivered = found[mean] / scale * run.values[param]
+            found[name] = 100 * delivered / (found["pin_uw"] * 1e-6)
     emf = run.values[deck.emf]
     if deck.resistance > 0:
         found["pav_dbm"] = 10 * math.log10(emf ** 2 / (8 * deck.resistance) / 1e-3)
@@ -486,30 +810,55 @@ def figures(run):
 
 def check(run, found):
     measure.check_level(run.amplitude, run.deck.amplitude, LEVEL_TOLERANCE)
-    drift = found.get("prebias_drift_mv")
-    if drift is not None and drift > DRIFT_LIMIT * 1e3:
-        raise RailError(f"a pre-bias node drifts {drift:.3f} mV over the window, more than {DRIFT_LIMIT * 1e3:.0f} mV")
+    held = found.get("held_pa")
+    if held is not None and held >= HELD_LIMIT * 1e12:
+        raise RailError(f"a held node passes {held:.2f} pA at its final preset, not less than {HELD_LIMIT * 1e12:.0f} pA")
+    if "pin_uw" in found and found["pin_uw"] <= 0:
+        raise RailError(f"the carrier node takes {found['pin_uw']:.4g} uW, so no efficiency can be formed")
+
+
+def _report_all(found, prefix=""):
+    for name, value in found.items():
+        measure.report(prefix + name, value)
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m cherect.rail")
     parser.add_argument("--gain", action="store_true", help="two decks: print gain = I(first) / I(second)")
+    parser.add_argument("--replay", metavar="DECK", help="a second deck run at the first one's EMF and presets")
+    parser.add_argument("--steps", type=int, help="points a carrier cycle (default 50)")
     parser.add_argument("decks", nargs="+")
     arguments = parser.parse_args(argv)
     if arguments.gain != (len(arguments.decks) == 2) or len(arguments.decks) > 2:
         parser.error("give one deck, or --gain with two")
+    if arguments.gain and arguments.replay:
+        parser.error("--replay goes with one deck")
     try:
-        results = []
-        for path in arguments.decks:
-            run = level(path)
-            found = figures(run)
-            results.append((run, found))
+        if arguments.gain:
+            # the two chains are levelled and balanced side by side
+            with ThreadPoolExecutor(2) as pool:
+                runs = list(pool.map(lambda path: level(path, steps=arguments.steps), arguments.decks))
+        else:
+            runs = [level(arguments.decks[0], steps=arguments.steps)]
+        results = [(run, figures(run)) for run in runs]
+        if arguments.replay:
+            second = replay(arguments.replay, runs[0], steps=arguments.steps)
+            extra = figures(second)
+            results[0][1].update({name: value for name, value in extra.items()
+                                  if name not in results[0][1] or name in [mean[0] for mean in second.deck.means]
+                                  or name in [stress[0] for stress in second.deck.stresses]})
+            results[0][1]["vpin_replay_mv"] = extra["vpin_mv"]
         for run, found in results:
-            prefix = f"{run.deck.path.stem}_" if arguments.gain else ""
-            for name, value in found.items():
-                measure.report(prefix + name, value)
+            if run.deck.vth:
+                found["vth_v"] = threshold_voltage(*run.deck.vth)
+                if "prebias_max_v" in found:
+                    found["prebias_headroom_v"] = found["vth_v"] - found["prebias_max_v"]
+        for run, found in results:
+            _report_all(found, f"{run.deck.path.stem}_" if arguments.gain else "")
         for run, found in results:
             check(run, found)
+        if arguments.replay:
+            measure.check_level(second.amplitude, second.deck.amplitude, LEVEL_TOLERANCE)
         if arguments.gain:
             currents = [found.get("iout_ua") for _, found in results]
             if None in currents:

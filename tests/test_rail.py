@@ -14,9 +14,11 @@ DECK = """* test deck
 .lib /somewhere/cornerMOSlv.lib mos_tt
 .param emf = 10m rail = 0.4 pa1 = 0.1 p1 = 0.05
 xsrc rfin 0 rfsource emf={emf}
+.ic v(xdut.x1.p)={p1} v(xdut.x1.ga)={p1-pa1}
 *@ carrier  rfin  200m  900meg
 *@ emf      emf   50
 *@ hold     pa1   xdut.x1.p  xdut.x1.ga  prebias
+*@ worse    low
 *@ follow   p1    v(xdut.x1.p)
 *@ mean     iout_ua  i(vrail)  1e6
 *@ stress   lv_stress_v  a  b  c
@@ -118,31 +120,156 @@ def test_emf_levelling_brackets_a_limiting_chain():
     assert amplitude(emf) == pytest.approx(0.6, rel=rail.LEVEL_TOLERANCE)
 
 
-@pytest.mark.parametrize("balance", [0.05, 0.18])
-def test_hold_search_finds_the_balance_from_either_side(balance):
-    def current(volts):
-        return 4e-9 * (balance - volts) / 0.1
+def _noisy(conductance, balance, noise, seed):
+    """Net charge current of a held node: a restoring slope with seeded noise on each reading."""
+    generator = np.random.default_rng(seed)
 
-    history, volts = [], 0.1
-    for _ in range(4):
-        volts = rail._next_hold(history, volts, current(volts))
-    assert abs(current(volts)) <= rail.HOLD_CURRENT
+    def currents(values):
+        return {name: conductance * (balance[name] - volts) + noise * generator.standard_normal()
+                for name, volts in values.items()}
+    return currents
 
 
-def test_hold_within_its_bound_stays():
-    assert rail._next_hold([], 0.12, rail.HOLD_CURRENT / 2) == 0.12
+@pytest.mark.parametrize("offset", [-0.05, -0.0004, 0.0003, 0.05])
+def test_balance_bracketed_from_either_side(offset):
+    balance = {"pa1": 0.2312, "pb1": 0.1877}
+    start = {name: volts + offset for name, volts in balance.items()}
+    found = rail.find_balance(start, _noisy(10e-9, balance, 1e-12, 7))
+    for name, volts in balance.items():
+        low, high = found[name].end("low"), found[name].end("high")
+        assert high - low <= rail.RESOLUTION * 1.001
+        assert low - 0.0002 <= volts <= high + 0.0002
+        assert abs(found[name].end_current("low")) < rail.HELD_LIMIT
+
+
+def test_balance_near_its_preset_ends_in_two_runs():
+    balance = {"pa1": 0.2312}
+    calls = []
+    measure = _noisy(10e-9, balance, 0.5e-12, 3)
+    found = rail.find_balance({"pa1": 0.2309}, lambda values: calls.append(1) or measure(values))
+    assert len(calls) == 2 and found["pa1"].resolved()
+
+
+def test_balance_worse_end_follows_the_row():
+    found = rail.find_balance({"pa1": 0.1}, _noisy(10e-9, {"pa1": 0.1004}, 0.0, 1))
+    assert found["pa1"].end("low") < found["pa1"].end("high")
+    assert found["pa1"].end("low") <= 0.1004 <= found["pa1"].end("high")
+
+
+def test_no_balance_fails():
+    def currents(values):
+        return {name: 40e-12 + 1e-9 * volts for name, volts in values.items()}
+    with pytest.raises(rail.RailError, match="no sign change"):
+        rail.find_balance({"pa1": 0.2}, currents)
+
+
+def test_balance_lost_in_noise_fails():
+    with pytest.raises(rail.RailError):
+        rail.find_balance({"pa1": 0.2}, _noisy(0.01e-9, {"pa1": 0.21}, 20e-12, 5), runs=6)
+
+
+# ---------------------------------------------------------------------------
+# Runs that lost their start
+# ---------------------------------------------------------------------------
+
+FALLBACK_LOG = """
+Warning: singular matrix:  check node xdut.xpgdet.x
+Warning: gmin stepping failed
+Warning: source stepping failed
+Note: Transient op started
+Note: Transient op finished successfully
+"""
+
+
+def test_fallback_log_fails():
+    rail.check_log("Initial Transient Solution\nNo. of Data Rows : 208\n", "ok.sp")
+    with pytest.raises(rail.RailError, match="fell back"):
+        rail.check_log(FALLBACK_LOG, "rail04_final.sp")
+
+
+def test_start_away_from_presets_fails(tmp_path, write_raw):
+    deck = rail.read_deck(write(tmp_path, DECK))
+    values = deck.defaults | {"pa1": 0.2, "p1": 0.05}
+    good = raw_of(write_raw, "good.raw", [0.05, 0.05 - 0.2])
+    rail.check_start(deck, values, good)
+    lost = raw_of(write_raw, "lost.raw", [0.004, 0.003])
+    with pytest.raises(rail.RailError, match="does not start at its presets"):
+        rail.check_start(deck, values, lost)
+
+
+def raw_of(write_raw, name, start):
+    from cherect import raw
+    time = np.linspace(0, 1e-9, 3)
+    columns = [time] + [np.full(3, value) for value in start]
+    return raw.read(write_raw(name, ["time", "v(xdut.x1.p)", "v(xdut.x1.ga)"], columns))
+
+
+def test_simulate_fails_on_a_fallback(tmp_path, monkeypatch):
+    """The driver itself refuses a run whose log shows the fallback."""
+    deck = rail.read_deck(write(tmp_path, DECK))
+    header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
+    header.write_text("* header\n")
+    netlist.write_text("* cells\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+
+    class Done:
+        returncode, stdout, stderr = 0, FALLBACK_LOG, ""
+    monkeypatch.setattr(rail.subprocess, "run", lambda *args, **kwargs: Done())
+    with pytest.raises(rail.RailError, match="fell back"):
+        rail.simulate(deck, deck.defaults, 10, "fallback", tmp_path)
+
+
+def test_parameter_expressions():
+    values = {"p1": 0.05, "pa1": 0.2, "v0": 0.7}
+    assert rail.parameter_value("p1-pa1", values) == pytest.approx(-0.15)
+    assert rail.parameter_value("3*v0/8", values) == pytest.approx(0.2625)
+    assert rail.parameter_value("-0.1", values) == pytest.approx(-0.1)
+    with pytest.raises(rail.RailError):
+        rail.parameter_value("p1-pz", values)
+    with pytest.raises(rail.RailError):
+        rail.parameter_value("sqrt(p1)", values)
+
+
+def test_corner_presets(tmp_path, monkeypatch):
+    text = DECK.replace("*@ emf      emf   50\n", "*@ emf      emf   50\n*@ preset ss_cold pa1=0.23 emf=20m\n")
+    deck = rail.read_deck(write(tmp_path, text))
+    assert rail.start_values(deck, "ss_cold")["pa1"] == pytest.approx(0.23)
+    assert rail.start_values(deck, "ss_cold")["emf"] == pytest.approx(0.02)
+    assert rail.start_values(deck, "tt")["pa1"] == pytest.approx(0.1)
+    with pytest.raises(rail.RailError):
+        rail.read_deck(write(tmp_path, text.replace("pa1=0.23", "pz=0.23")))
+
+
+# ---------------------------------------------------------------------------
+# Input power
+# ---------------------------------------------------------------------------
+
+def test_pin_power_of_a_known_load(tmp_path, write_raw):
+    """200 mV across 52 kOhm in parallel with 775 fF takes 0.385 uW; the capacitor adds none."""
+    from cherect import raw
+    deck = rail.read_deck(write(tmp_path, DECK + "*@ pin vpin\n"))
+    frequency, amplitude = 900e6, 0.2
+    time = np.linspace(0, 20 / frequency, 20 * 100 + 1)
+    voltage = amplitude * np.sin(2 * np.pi * frequency * time)
+    current = voltage / 52e3 + 775e-15 * np.gradient(voltage, time)
+    vectors = raw.read(write_raw("pin.raw", ["time", "v(rfin)", "i(vpin)"], [time, voltage, current]))
+    run = rail.Run(deck, {}, vectors, 10 / frequency, 20 / frequency, amplitude)
+    assert rail.pin_power(run) == pytest.approx(amplitude ** 2 / (2 * 52e3), rel=0.01)
+    flipped = dict(vectors, **{"i(vpin)": -current})
+    assert rail.pin_power(rail.Run(deck, {}, flipped, 10 / frequency, 20 / frequency, amplitude)) < 0
 
 
 # ---------------------------------------------------------------------------
 # Final checks
 # ---------------------------------------------------------------------------
 
-def test_level_miss_and_drift_fail(tmp_path):
+def test_level_miss_and_held_current_fail(tmp_path):
     deck = rail.read_deck(write(tmp_path, DECK))
-    run = rail.Run(deck, {}, {}, 0.0, 1.0, 0.1995, {})
-    rail.check(run, {"prebias_drift_mv": 0.5})
+    run = rail.Run(deck, {}, {}, 0.0, 1.0, 0.1995)
+    rail.check(run, {"held_pa": 4.0})
     with pytest.raises(rail.RailError):
-        rail.check(run, {"prebias_drift_mv": 1.5})
-    low = rail.Run(deck, {}, {}, 0.0, 1.0, 0.190, {})
+        rail.check(run, {"held_pa": 12.0})
+    low = rail.Run(deck, {}, {}, 0.0, 1.0, 0.190)
     with pytest.raises(MeasureError):
-        rail.check(low, {"prebias_drift_mv": 0.5})
+        rail.check(low, {"held_pa": 4.0})
