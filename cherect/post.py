@@ -8,6 +8,7 @@ import sys
 from pathlib import Path
 
 from .measure import MeasureError
+from .rail import RailError, check_log
 from .raw import RawError
 
 BENCHES = {
@@ -28,8 +29,13 @@ def main(argv=None):
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     module, function = BENCHES[name].split(":")
     try:
+        # a deck whose operating point fell back ignored its .ic lines
+        log = folder / "run.log"
+        if not log.is_file():
+            raise RailError(f"{log}: no simulator log to check")
+        check_log(log.read_text(), log)
         getattr(importlib.import_module(module), function)(folder / f"{name}.raw")
-    except (MeasureError, RawError) as error:
+    except (MeasureError, RawError, RailError) as error:
         print(f"{name}: {error}", file=sys.stderr)
         return 1
     return 0
