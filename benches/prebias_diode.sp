@@ -13,7 +13,8 @@
 .param n1   = 0.1    n2 = 0.2    n3 = 0.3
 
 * source, chain and held rail
-xsrc  rfin 0    rfsource emf={emf}
+xsrc  rfsrc 0    rfsource emf={emf}
+vpin  rfsrc rfin 0
 xdut  rfin vout 0 mult_diode
 vrail vout 0    {rail}
 
@@ -23,6 +24,7 @@ vrail vout 0    {rail}
 
 *@ carrier  rfin  0.2  900meg
 *@ emf      emf   50
+*@ pin      vpin
 *@ follow   p1    v(xdut.x1.p)
 *@ follow   p2    v(xdut.x2.p)
 *@ follow   p3    v(xdut.x3.p)

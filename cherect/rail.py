@@ -769,12 +769,24 @@ def phasor(time, values, frequency, start, end):
 
 
 def pin_power(run):
-    """Real power into the carrier node from the fundamentals of its voltage and current."""
+    """Real power into the carrier node from the fundamentals of its voltage and current.
+
+    Gear's second-order formula gives a capacitor of susceptance B a
+    conductance of B (w h)^3 / 4 at a step h, which at 50 points a cycle is
+    about three times the chain's own input conductance at 200 mV. That
+    numerical loss is taken off, so the figure does not follow the step.
+    """
     deck, vectors = run.deck, run.vectors
     time = raw.vector(vectors, "time")
     voltage = phasor(time, evaluate(vectors, f"v({deck.node})"), deck.frequency, run.start, run.end)
     current = phasor(time, evaluate(vectors, f"i({deck.pin})"), deck.frequency, run.start, run.end)
-    return 0.5 * (voltage * current.conjugate()).real
+    if abs(voltage) == 0:
+        raise RailError(f"{deck.path.name}: no carrier at {deck.node}, so no input power")
+    inside = (time > run.start) & (time < run.end)
+    step = float(np.median(np.diff(time[inside])))
+    admittance = current / voltage
+    numerical = admittance.imag * (2 * np.pi * deck.frequency * step) ** 3 / 4
+    return 0.5 * abs(voltage) ** 2 * (admittance.real - numerical)
 
 
 def figures(run):

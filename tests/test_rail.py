@@ -246,16 +246,25 @@ def test_corner_presets(tmp_path, monkeypatch):
 # ---------------------------------------------------------------------------
 
 def test_pin_power_of_a_known_load(tmp_path, write_raw):
-    """200 mV across 52 kOhm in parallel with 775 fF takes 0.385 uW; the capacitor adds none."""
+    """200 mV across 52 kOhm in parallel with 775 fF takes 0.385 uW; the capacitor adds none.
+
+    The capacitor's current is formed as Gear's second-order formula forms
+    it, which alone would read about 11 % high at 50 points a cycle.
+    """
     from cherect import raw
     deck = rail.read_deck(write(tmp_path, DECK + "*@ pin vpin\n"))
     frequency, amplitude = 900e6, 0.2
-    time = np.linspace(0, 20 / frequency, 20 * 100 + 1)
+    time = np.linspace(0, 20 / frequency, 20 * 50 + 1)
+    step = time[1] - time[0]
     voltage = amplitude * np.sin(2 * np.pi * frequency * time)
-    current = voltage / 52e3 + 775e-15 * np.gradient(voltage, time)
+    slope = np.gradient(voltage, time)
+    slope[2:] = (3 * voltage[2:] - 4 * voltage[1:-1] + voltage[:-2]) / (2 * step)
+    current = voltage / 52e3 + 775e-15 * slope
     vectors = raw.read(write_raw("pin.raw", ["time", "v(rfin)", "i(vpin)"], [time, voltage, current]))
     run = rail.Run(deck, {}, vectors, 10 / frequency, 20 / frequency, amplitude)
     assert rail.pin_power(run) == pytest.approx(amplitude ** 2 / (2 * 52e3), rel=0.01)
+    doubled = rail.Run(deck, {}, dict(vectors, **{"i(vpin)": 2 * current}), 10 / frequency, 20 / frequency, amplitude)
+    assert rail.pin_power(doubled) == pytest.approx(2 * amplitude ** 2 / (2 * 52e3), rel=0.01)
     flipped = dict(vectors, **{"i(vpin)": -current})
     assert rail.pin_power(rail.Run(deck, {}, flipped, 10 / frequency, 20 / frequency, amplitude)) < 0
 
