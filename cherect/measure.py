@@ -82,20 +82,6 @@ def check_level(reached, target, tolerance=0.005):
     return error
 
 
-def check_drift(change, limit=1e-3):
-    """A slow node that moves more than the limit over the window fails the run."""
-    if not np.isfinite(change) or abs(change) > limit:
-        raise MeasureError(f"drift of {change * 1e3:+.3f} mV over the window exceeds {limit * 1e3:.3f} mV")
-    return change
-
-
-def drift(time, values, frequency, start, end):
-    """Change of a slow node across a window: mean of its last cycle less mean of its first."""
-    period = 1 / frequency
-    _whole(frequency, start, end)
-    return cycle_mean(time, values, frequency, end - period, end) - cycle_mean(time, values, frequency, start, start + period)
-
-
 # ---------------------------------------------------------------------------
 # Ramps and edges
 # ---------------------------------------------------------------------------
@@ -131,36 +117,6 @@ def edges(time, output, rail):
     return [(float(time[i]), int(states[i] - states[i - 1])) for i in index]
 
 
-def thresholds(time, rail, output):
-    """Rail voltage at which the output rises while the rail rises, and falls while it falls.
-
-    A ramp that only falls gives a falling threshold and no rising one.
-    """
-    slope = np.gradient(rail, time)
-    found = {"rise": None, "fall": None}
-    for moment, sense in edges(time, output, rail):
-        index = min(np.searchsorted(time, moment), len(time) - 1)
-        if sense > 0 and slope[index] > 0 and found["rise"] is None:
-            found["rise"] = float(rail[index])
-        if sense < 0 and slope[index] < 0 and found["fall"] is None:
-            found["fall"] = float(rail[index])
-    return found
-
-
-def threshold(time, rail, output, sense):
-    """Rising (sense +1) or falling (sense -1) threshold of a ramp, which must be there."""
-    key = "rise" if sense > 0 else "fall"
-    value = thresholds(time, rail, output)[key]
-    if value is None:
-        raise MeasureError(f"the output never switches on a {'rising' if sense > 0 else 'falling'} rail")
-    return value
-
-
-def count_edges(time, output, rail, sense=None):
-    """Number of output edges, of one sense (+1, -1) or of both (None)."""
-    return sum(1 for _, direction in edges(time, output, rail) if sense is None or direction == sense)
-
-
 def rail_crossing(time, rail, level, sense=1):
     """First time at which the rail crosses a level in the given sense."""
     for moment, direction in crossings(time, rail, level):
@@ -181,11 +137,6 @@ def settle_time(time, values, bound, start):
     if last == len(time) - 1:
         raise MeasureError("the signal is still above its bound at the end of the run")
     return float(time[last + 1])
-
-
-def fully_on(time, gate, rail, start, fraction=0.1):
-    """Time from which a PMOS switch gate stays below a fraction of its rail."""
-    return settle_time(time, gate, fraction * np.asarray(rail), start)
 
 
 # ---------------------------------------------------------------------------

@@ -14,7 +14,6 @@ CARRIER = 900e6
 RAIL_MEAN = 0.6e-6
 PIN_AMPLITUDE = 0.2
 LOW_AMPLITUDE = 0.19
-PRE_SLOPE = -4e4
 
 
 @pytest.fixture
@@ -113,80 +112,10 @@ def test_level_error_sign():
     assert measure.level_error(0.21, 0.2) == pytest.approx(0.05)
 
 
-# ---------------------------------------------------------------------------
-# Pre-bias drift
-# ---------------------------------------------------------------------------
-
-def test_prebias_drift(sine):
-    vectors, time, start, end = sine
-    change = measure.drift(time, raw.vector(vectors, "v(pre)"), CARRIER, start, end)
-    assert change == pytest.approx(PRE_SLOPE * 19 / CARRIER, rel=0.01)
-    assert measure.check_drift(change) == change
-
-
-@pytest.mark.parametrize("change, passes", [(0.9e-3, True), (-0.9e-3, True), (1.1e-3, False), (-1.1e-3, False)])
-def test_drift_limit(change, passes):
-    if passes:
-        measure.check_drift(change)
-    else:
-        with pytest.raises(MeasureError):
-            measure.check_drift(change)
-
-
-# ---------------------------------------------------------------------------
-# Thresholds from ramps
-# ---------------------------------------------------------------------------
-
-RISE = 1.3
-FALL = 1.1
-
-
-def schmitt(rail):
-    """Output at the rail above RISE until the rail falls below FALL."""
-    state, output = False, np.zeros_like(rail)
-    for index, value in enumerate(rail):
-        state = value > RISE if not state else value > FALL
-        output[index] = rail[index] if state else 0.0
-    return output
-
-
 def ramp(points):
     voltages, times = zip(*points)
     time = np.arange(0, times[-1], 1e-8)
     return time, np.interp(time, times, voltages)
-
-
-def test_threshold_up_and_down():
-    time, rail = ramp([(0, 0), (3.0, 300e-6), (0.5, 550e-6)])
-    found = measure.thresholds(time, rail, schmitt(rail))
-    assert found["rise"] == pytest.approx(RISE, abs=1e-3)
-    assert found["fall"] == pytest.approx(FALL, abs=1e-3)
-
-
-def test_threshold_falling_ramp():
-    time, rail = ramp([(3.0, 0), (0.5, 250e-6)])
-    found = measure.thresholds(time, rail, schmitt(rail))
-    assert found["rise"] is None
-    assert found["fall"] == pytest.approx(FALL, abs=1e-3)
-    assert measure.threshold(time, rail, schmitt(rail), -1) == pytest.approx(FALL, abs=1e-3)
-    with pytest.raises(MeasureError, match="rising"):
-        measure.threshold(time, rail, schmitt(rail), 1)
-
-
-def test_threshold_falling_ramp_late_start():
-    time, rail = ramp([(3.0, 0), (0.5, 250e-6)])
-    output = schmitt(rail)
-    output[time < 10e-6] = 0.0
-    found = measure.thresholds(time, rail, output)
-    assert found["rise"] is None
-    assert found["fall"] == pytest.approx(FALL, abs=1e-3)
-
-
-def test_threshold_rising_ramp():
-    time, rail = ramp([(0, 0), (3.0, 300e-6)])
-    assert measure.threshold(time, rail, schmitt(rail), 1) == pytest.approx(RISE, abs=1e-3)
-    with pytest.raises(MeasureError, match="falling"):
-        measure.threshold(time, rail, schmitt(rail), -1)
 
 
 def test_rail_crossing():
@@ -215,9 +144,6 @@ def test_edge_count():
     assert [sense for _, sense in found] == [1, -1, 1, -1, 1, -1]
     assert found[0][0] == pytest.approx(1e-6, abs=2e-9)
     assert found[1][0] == pytest.approx(2e-6, abs=2e-9)
-    assert measure.count_edges(time, output, rail) == 6
-    assert measure.count_edges(time, output, rail, 1) == 3
-    assert measure.count_edges(time, output, rail, -1) == 3
 
 
 def test_edge_inverted():
@@ -225,23 +151,6 @@ def test_edge_inverted():
     found = measure.edges(time, rail - output, rail)
     assert [sense for _, sense in found] == [-1, 1]
     assert found[0][0] == pytest.approx(1e-6, abs=2e-9)
-
-
-def test_fully_on():
-    time = np.arange(0, 5e-6, 1e-9)
-    rail = np.full_like(time, 1.5)
-    gate = np.where(time < 1e-6, 1.5, 0.0)
-    gate[(time >= 1.5e-6) & (time < 1.6e-6)] = 0.3
-    assert measure.fully_on(time, gate, rail, 0.5e-6) == pytest.approx(1.6e-6, abs=2e-9)
-    gate[(time >= 1.5e-6) & (time < 1.6e-6)] = 0.1
-    assert measure.fully_on(time, gate, rail, 0.5e-6) == pytest.approx(1e-6, abs=2e-9)
-
-
-def test_never_fully_on():
-    time = np.arange(0, 5e-6, 1e-9)
-    rail = np.full_like(time, 1.5)
-    with pytest.raises(MeasureError):
-        measure.fully_on(time, np.full_like(time, 1.0), rail, 0.5e-6)
 
 
 # ---------------------------------------------------------------------------
