@@ -744,16 +744,20 @@ def threshold_voltage(model, width, length, fingers, folder=None):
     (folder / "vth_dc.raw").unlink(missing_ok=True)
     run_ngspice(source, folder, "vth_dc.raw")
     vectors = raw.read(folder / "vth_dc.raw")
-    gate = -raw.vector(vectors, "v(g)")
-    current = np.abs(raw.vector(vectors, "i(vd)"))
-    target = 100e-9 * ratio
+    return drive_at(-raw.vector(vectors, "v(g)"), np.abs(raw.vector(vectors, "i(vd)")), 100e-9 * ratio)
+
+
+def drive_at(drive, current, target):
+    """Gate drive of a rising sweep at which the current first reaches target, on log current."""
+    drive, current = np.asarray(drive, dtype=float), np.asarray(current, dtype=float)
+    if len(drive) != len(current) or len(drive) < 2 or np.any(np.diff(drive) <= 0):
+        raise RailError("the threshold sweep needs a rising gate drive with one current a point")
     above = np.nonzero(current >= target)[0]
-    if len(above) == 0 or above[0] == 0:
-        raise RailError(f"the {model} DC run never passes {target * 1e6:.3g} uA, so it gives no threshold")
+    if len(above) == 0 or above[0] == 0 or current[above[0] - 1] <= 0:
+        raise RailError(f"the sweep does not cross {target * 1e6:.3g} uA from below, so it gives no threshold")
     index = above[0]
-    # interpolate on log current, which is nearly straight below threshold
     low, high = np.log(current[index - 1]), np.log(current[index])
-    return float(gate[index - 1] + (np.log(target) - low) * (gate[index] - gate[index - 1]) / (high - low))
+    return float(drive[index - 1] + (np.log(target) - low) * (drive[index] - drive[index - 1]) / (high - low))
 
 
 # ---------------------------------------------------------------------------

@@ -270,6 +270,31 @@ def test_pin_power_of_a_known_load(tmp_path, write_raw):
 
 
 # ---------------------------------------------------------------------------
+# Threshold of the rectifier device
+# ---------------------------------------------------------------------------
+
+def test_threshold_of_a_known_exponential():
+    drive = np.arange(0, 1.2, 0.002)
+    current = 64e-6 * np.exp((drive - 0.4224) / 0.045)
+    assert rail.drive_at(drive, current, 64e-6) == pytest.approx(0.4224, abs=1e-4)
+    assert rail.drive_at(drive, 2 * current, 64e-6) == pytest.approx(0.4224 - 0.045 * np.log(2), abs=1e-4)
+
+
+@pytest.mark.parametrize("case", ["never", "swapped", "short"])
+def test_threshold_sweep_that_gives_none_fails(case):
+    drive = np.arange(0, 1.2, 0.002)
+    current = 64e-6 * np.exp((drive - 0.4224) / 0.045)
+    if case == "never":
+        current = current * 1e-9
+    elif case == "swapped":
+        drive = drive[::-1]
+    else:
+        drive, current = drive[:1], current[:1]
+    with pytest.raises(rail.RailError):
+        rail.drive_at(drive, current, 64e-6)
+
+
+# ---------------------------------------------------------------------------
 # Final checks
 # ---------------------------------------------------------------------------
 
