@@ -428,6 +428,7 @@ class Run:
     currents: dict = field(default_factory=dict)
     means: dict = field(default_factory=dict)
     balances: dict = field(default_factory=dict)
+    beside: object = None
 
 
 def examine(deck, values, vectors, window, held=False):
@@ -638,8 +639,12 @@ def find_balance(start, measure_currents, first=None, runs=SEARCH_RUNS, resoluti
     return balances
 
 
-def level(deck, folder=None, tag=None, cycles=FINAL_CYCLES, window=FINAL_WINDOW, steps=None):
-    """Level the carrier, bracket the held nodes in short runs, then make the final run."""
+def level(deck, folder=None, tag=None, cycles=FINAL_CYCLES, window=FINAL_WINDOW, steps=None, alongside=None):
+    """Level the carrier, bracket the held nodes in short runs, then make the final run.
+
+    alongside, if given, is called with the values of each final run and runs
+    beside it; the run returned keeps the result of the one that was kept.
+    """
     deck = read_deck(deck) if not isinstance(deck, Deck) else deck
     tag = tag or deck.path.stem
     corner = os.environ.get("SIGNOFF_CORNER", "").lower()
@@ -698,32 +703,32 @@ def level(deck, folder=None, tag=None, cycles=FINAL_CYCLES, window=FINAL_WINDOW,
     # A final run that misses its level is made again with the EMF stepped
     # from the finals so far, at most FINAL_RUNS in all.
     finals = []
-    for attempt in range(FINAL_RUNS):
-        name = f"{tag}_final" + (f"{attempt + 1}" if attempt else "")
-        vectors = simulate(deck, values, cycles, name, folder, steps=steps)
-        run = examine(deck, values, vectors, window)
-        error = measure.level_error(run.amplitude, deck.amplitude)
-        if abs(error) <= LEVEL_TOLERANCE or attempt == FINAL_RUNS - 1:
-            break
-        print(f"{tag} final {attempt + 1}: amplitude {run.amplitude * 1e3:.3f} mV ({error * 100:+.2f}%), made again", file=sys.stderr)
-        finals.append((values[deck.emf], run.amplitude))
-        values |= run.means
-        values[deck.emf] = _next_emf(finals, deck.amplitude, None if len(finals) > 1 else 1.0)
-    run.balances = balances
+    with ThreadPoolExecutor(1) as pool:
+        for attempt in range(FINAL_RUNS):
+            name = f"{tag}_final" + (f"{attempt + 1}" if attempt else "")
+            beside = pool.submit(alongside, dict(values)) if alongside else None
+            vectors = simulate(deck, values, cycles, name, folder, steps=steps)
+            run = examine(deck, values, vectors, window)
+            error = measure.level_error(run.amplitude, deck.amplitude)
+            if abs(error) <= LEVEL_TOLERANCE or attempt == FINAL_RUNS - 1:
+                break
+            print(f"{tag} final {attempt + 1}: amplitude {run.amplitude * 1e3:.3f} mV ({error * 100:+.2f}%), made again", file=sys.stderr)
+            finals.append((values[deck.emf], run.amplitude))
+            values |= run.means
+            values[deck.emf] = _next_emf(finals, deck.amplitude, None if len(finals) > 1 else 1.0)
+        run.balances = balances
+        run.beside = beside.result() if beside else None
     return run
 
 
-def replay(deck, run, folder=None, tag=None, cycles=FINAL_CYCLES, window=FINAL_WINDOW, steps=None):
+def replay(deck, values, folder=None, tag=None, cycles=FINAL_CYCLES, window=FINAL_WINDOW, steps=None):
     """A second deck's final run at the EMF and presets that another deck was levelled and balanced at."""
-    deck = read_deck(deck) if not isinstance(deck, Deck) else deck
-    missing = sorted({deck.emf} | {item.param for item in deck.holds + deck.follows} - set(run.values))
+    missing = sorted({deck.emf} | {item.param for item in deck.holds + deck.follows} - set(values))
     if missing:
-        raise RailError(f"{deck.path.name} needs {', '.join(missing)}, which {run.deck.path.name} does not set")
-    values = {key: value for key, value in run.values.items() if key in deck.defaults}
+        raise RailError(f"{deck.path.name} needs {', '.join(missing)}, which the levelled deck does not set")
+    values = {key: value for key, value in values.items() if key in deck.defaults}
     vectors = simulate(deck, values, cycles, tag or f"{deck.path.stem}_final", folder, steps=steps)
-    found = examine(deck, values, vectors, window)
-    found.balances = run.balances
-    return found
+    return examine(deck, values, vectors, window)
 
 
 # ---------------------------------------------------------------------------
@@ -854,11 +859,17 @@ def main(argv=None):
             # the two chains are levelled and balanced side by side
             with ThreadPoolExecutor(2) as pool:
                 runs = list(pool.map(lambda path: level(path, steps=arguments.steps), arguments.decks))
+        elif arguments.replay:
+            # the second deck's final run goes beside the first one's
+            companion = read_deck(arguments.replay)
+            runs = [level(arguments.decks[0], steps=arguments.steps,
+                          alongside=lambda values: replay(companion, values, steps=arguments.steps))]
         else:
             runs = [level(arguments.decks[0], steps=arguments.steps)]
         results = [(run, figures(run)) for run in runs]
         if arguments.replay:
-            second = replay(arguments.replay, runs[0], steps=arguments.steps)
+            second = runs[0].beside
+            second.balances = runs[0].balances
             extra = figures(second)
             results[0][1].update({name: value for name, value in extra.items()
                                   if name not in results[0][1] or name in [mean[0] for mean in second.deck.means]
