@@ -6,7 +6,7 @@
 .include ../spice/cherect.spice
 .include rfsource.spice
 
-.param emf  = 2.2
+.param emf  = 0.207
 .param rail = 3.0
 .param pa1 = 0.05  pa2 = 0.05  pa3 = 0.05  pa4 = 0.05
 .param pb1 = 0.05  pb2 = 0.05  pb3 = 0.05  pb4 = 0.05

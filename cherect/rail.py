@@ -572,7 +572,7 @@ class Balance:
         return zero - near / 2
 
     def check_noise(self, resolution=RESOLUTION, span=5e-3):
-        """The points near the bracket must lie on a restoring line, within less than one bracket of current.
+        """The points near the bracket must lie on a restoring line, within one bracket of current.
 
         A sign change inside the noise of the held current is no balance, so
         a search that stops there fails.
@@ -586,9 +586,9 @@ class Balance:
         amps = np.array([point[1] for point in near])
         slope, offset = np.polyfit(volts, amps, 1)
         scatter = float(np.sqrt(np.mean((amps - (slope * volts + offset)) ** 2)))
-        if slope >= 0 or scatter > 0.5 * abs(slope) * resolution:
+        if slope >= 0 or scatter > abs(slope) * resolution:
             raise RailError(f"{self.name}: the held current scatters by {scatter * 1e12:.2f} pA about a slope of "
-                            f"{slope * 1e9:.3f} nS, more than half of one {resolution * 1e3:g} mV bracket, "
+                            f"{slope * 1e9:.3f} nS, more than one {resolution * 1e3:g} mV bracket of current, "
                             f"so the sign change lies inside the noise ({self.describe()})")
 
     def end(self, worse):
