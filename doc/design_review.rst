@@ -118,3 +118,149 @@ that test exists in the project now.
        early_v is the worst of a slow and a fast ramp, each from a
        discharged vload.
      - rail04 figure with pd low, wake.early_v. Built, with low_rail_off_04 and low_rail_off_07 rows on the switch current.
+
+2. Review of the first circuit
+==============================
+
+The first circuit was reviewed at the schematic as at a design review, with
+its benches rerun at single corners and a study of the chain with its gates
+forced. A further review then worked the revised pre-bias plan by hand. The
+findings changed the plan's pre-bias rule, its bench conventions and its
+budgets. Status says what covers each finding in the project now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, status
+   * - R11
+     - The pre-bias cap of the first plan (at most 0.2 V, and 0.2 V below
+       the rectifier's |Vth| at ff_hot) allows 0.139 V at ss_cold, where the
+       chain needs about 0.23 V for 0.4 uA.
+     - blocks rail_current at ss_cold
+     - The pre-bias is held at least 0.2 V below the rectifier's own |Vth|
+       at each corner, at 200 mV and at 600 mV.
+     - rail04 and rail30 print vth_v (a DC run of the rectifier device at
+       the corner) and prebias_headroom_v. STATUS_R11
+   * - R12
+     - The stage's own node swings only 0.18 to 0.21 V below the cathode at
+       a 0.4 V rail, so a diode-connected half-wave source reaches 0.09 to
+       0.14 V at ss_cold.
+     - blocks rail_current at ss_cold
+     - A stronger source (more pumping or lower-threshold charging
+       diodes), a limiter that senses the pre-bias, and a charge path that
+       limits its own current.
+     - One-stage source run at ss_cold (runs/prebias_source.txt), rail04 at
+       every corner with each bracket printed, attempts in the design
+       failure notes. STATUS_R12
+   * - R13
+     - At ss_cold with the rail at 0.4 or 0.7 V the operating point fell
+       back to a transient start and every .ic was ignored, so rail04 and
+       whole reported circuits other than their presets.
+     - blocks every ss_cold figure of rail04 and whole
+     - Every run fails on the fallback lines and checks its state at t = 0
+       against its presets. The detector and switch get .nodeset values at
+       low rails.
+     - pytest: test_rail.py (a fallback log, a lost start, the driver on a
+       fallback log) and test_post.py (a deck's log). STATUS_R13
+   * - R14
+     - The held-pre-bias search stopped at 0.2 nA, 40 to 60 mV from the
+       balance, so the main figure followed the preset (0.192 uA printed at
+       tt against 0.125 uA at the balance).
+     - blocks rail_current, prebias_gain, the pre-bias fault
+     - Each pre-bias balance is the bracketed zero of its held branch
+       current, to 1 mV, with abstol lowered in the search runs. No sign
+       change fails, and the figure is taken at the worse end.
+     - pytest of the search at 10 nS with noise from both sides, a case
+       with no balance and one inside its noise; `make presets`
+       (runs/presets.txt). STATUS_R14
+   * - R15
+     - The peak limiter took most of the charge current at 200 mV, and at
+       large swing limiter and charging diode formed a DC path that made
+       the multiplier sink 0.14 to 0.27 uA from a 3.0 V rail.
+     - blocks rail_current, mult_delivers_30, clamp_open
+     - A limiter that senses the pre-bias and a self-limiting charge path.
+     - rail04 balance at every corner, rail30 mult_na, the clamp_open
+       fault. STATUS_R15
+   * - R16
+     - The pd pull-down drew 1.00 uA at 1.8 V against 20 nA written beside
+       it, and the clamp drew 1.96 uA at 2.13 V at ff_hot.
+     - degrades whole, blocks the leakage stretch row
+     - pd pull-down at most 20 nA with pd at the rail, clamp at most
+       0.2 uA at 2.0 V at ff_hot and at least 1.5 times the multiplier
+       current at 3.0 V.
+     - leak prints the multiplier, clamp and pd pull-down currents apart,
+       clamp I-V record with its 2.0 V point (runs/clamp_iv.txt).
+       STATUS_R16
+   * - R17
+     - CI took 33 minutes on 8 cores.
+     - degrades every landing
+     - Per-corner presets, the two prebias decks side by side, the rail30
+       replay beside its final run, a shorter whole run.
+     - The README states the measured CI time of the run that its figures
+       come from. STATUS_R17
+   * - R18
+     - make test stopped on a missing pytest, numpy 2 was needed but not
+       pinned, and make demo printed nothing for minutes and ended in a make
+       error on a missed row.
+     - degrades use
+     - make demo and make test install the packages they use, with minimum
+       versions; make demo says what it runs and prints its verdict.
+     - A fresh clone with an empty HOME runs .ci/run. STATUS_R18
+   * - R19
+     - Through the Q 30 match the pin amplitude for one EMF moves with the
+       time step, so the available power is largely an artefact.
+     - degrades the efficiency figures
+     - Rail benches print pin_uw, the real power into rfin from the
+       fundamentals of its voltage and current, with the numerical loss of
+       the Gear formula taken off, and the efficiency from it.
+     - runs/pin_steps.txt: 0.01660 and 0.01675 uW at 50 and 100 points a
+       cycle. Built.
+   * - R20
+     - A doubler of 0.2 um diodes alone reached only 0.144 V at ss_cold,
+       below ff_hot's 0.186 V.
+     - blocks rail_current at ss_cold
+     - A source that reaches at least 0.35 V at ss_cold with its limiter
+       removed, shown on one stage first.
+     - runs/prebias_source.txt. STATUS_R20
+   * - R21
+     - A limiter that senses the pre-bias only gives more pre-bias at
+       larger swing, so a flat 0.2 V cap at 600 mV also caps 200 mV.
+     - blocks rail_current at ss_cold
+     - Per-corner limits against the rectifier's own |Vth|. The project's
+       rows prebias_limit_low and prebias_limit_high (at most 0.2 V, once
+       met) were replaced by prebias_headroom_low and
+       prebias_headroom_high (|Vth| less the largest pre-bias at least
+       0.2 V), because the flat cap is the rule that this finding shows to
+       block the main row.
+     - rail04 and rail30 print prebias_headroom_v at every corner.
+       STATUS_R21
+   * - R22
+     - A 5 mV bracket is 8.6 % of current at ss_cold, a limiter that draws
+       nothing leaves a balance conductance below 1 nS, and the 1 mV drift
+       check could not fail.
+     - blocks the preset check and the model row
+     - A limiter current of at least 0.3 nA at ss_cold, brackets to 1 mV,
+       and a held current below 10 pA at the final preset in place of the
+       drift check.
+     - rail04 and rail30 print held_pa and fail at 10 pA; runs/presets.txt.
+       STATUS_R22
+   * - R23
+     - rail30 built the macro from its blocks, so a broken clamp pin in the
+       product went unseen.
+     - a planted fault goes uncaught
+     - rail30 instantiates cherect from its netlist, clamp_excess_na is the
+       held source's current, and mult_na comes from a second deck of the
+       multiplier alone at the same EMF and presets.
+     - The clamp_open fault must fail clamp_hold. STATUS_R23
+   * - R24
+     - The power-down leakage at ff_hot from measured parts is about
+       120 nA against 20 nA.
+     - the stretch row was misstated
+     - Budget from measured parts, and the stretch row is printed unmet
+       with this analysis.
+     - leak prints its parts apart. STATUS_R24
