@@ -65,10 +65,9 @@ LEVEL_TOLERANCE = 0.005
 EMF_STEP = 4.0
 HOLD_OHMS = 1e6
 SEARCH_ABSTOL = 1e-14
-SEARCH_RUNS = 8
+SEARCH_RUNS = 10
 RESOLUTION = 1e-3
 HOLD_STEP = 0.05
-BALANCE_SLOPE = -10e-9
 HELD_LIMIT = 10e-12
 FINAL_RUNS = 3
 START_TOLERANCE = 2e-3
@@ -504,11 +503,16 @@ class Balance:
 
     A positive current means that the network pulls charge out of the minus
     node, so that the held voltage would grow if let go. A stable balance
-    therefore has a positive current below it and a negative one above.
+    therefore has a positive current below it and a negative one above. The
+    balance is resolved once its bracket is no wider than the resolution and
+    the end that the rows are judged at passes less than the held limit.
     """
 
-    def __init__(self, name):
+    def __init__(self, name, worse="low"):
+        if worse not in ("low", "high"):
+            raise RailError(f"{name}: the worse end is low or high, not {worse!r}")
         self.name = name
+        self.worse = worse
         self.points = []
 
     def add(self, volts, current):
@@ -524,20 +528,21 @@ class Balance:
 
     def resolved(self, resolution=RESOLUTION):
         found = self.bracket()
-        return found is not None and found[1][0] - found[0][0] <= resolution * (1 + 1e-9)
+        return (found is not None and found[1][0] - found[0][0] <= resolution * (1 + 1e-9)
+                and abs(self.end_current()) < HELD_LIMIT)
 
     def slope(self):
-        """Conductance fitted over the points, or the designed one where the fit gives no restoring slope."""
+        """Conductance fitted over the points, or None where the fit gives no restoring slope."""
         volts = np.array([point[0] for point in self.points])
         amps = np.array([point[1] for point in self.points])
         if len(volts) > 1 and np.ptp(volts) > 0:
             fitted = float(np.polyfit(volts, amps, 1)[0])
             if fitted < 0:
                 return fitted
-        return BALANCE_SLOPE
+        return None
 
     def following(self, resolution=RESOLUTION):
-        """Next held value: towards a bracket first, then inside it until it is no wider than the resolution."""
+        """Next held value: towards a bracket first, then inside it until it is resolved."""
         found = self.bracket()
         if found is None:
             positive = [point for point in self.points if point[1] > 0]
@@ -550,16 +555,22 @@ class Balance:
                 # currents of both signs but no stable pair: step out of the
                 # highest point that still pulls up
                 volts, current = max(positive)
-            # a zero predicted within the resolution is stepped over by just
-            # under it, so that a good preset ends in two runs
-            distance = abs(current / self.slope())
+            # The first step probes the slope by just under the resolution,
+            # so that a good preset ends in two runs; later steps follow the
+            # slope fitted so far, past the predicted zero.
+            slope = self.slope()
+            distance = abs(current / slope) if slope else 0.0
             step = 0.95 * resolution if distance < 0.8 * resolution else min(HOLD_STEP, 1.25 * distance + resolution / 2)
             return volts + math.copysign(step, current)
         (low, low_current), (high, high_current) = found
-        if high - low <= resolution * (1 + 1e-9):
-            return self.end("low") if abs(low_current) <= abs(high_current) else self.end("high")
-        zero = low + low_current * (high - low) / (low_current - high_current)
         width = high - low
+        zero = low + low_current * width / (low_current - high_current)
+        if width <= resolution * (1 + 1e-9):
+            # narrow enough, but the worse end still passes too much: probe
+            # just beyond the zero on that side
+            conductance = (low_current - high_current) / width
+            offset = min(0.4 * HELD_LIMIT / conductance, width / 2)
+            return zero - offset if self.worse == "low" else zero + offset
         if width > 4 * resolution:
             # a wide bracket is cut at least an eighth from either end, so
             # that an end which interpolation never moves still closes in
@@ -577,42 +588,46 @@ class Balance:
         A sign change inside the noise of the held current is no balance, so
         a search that stops there fails.
         """
-        low, high = self.end("low"), self.end("high")
-        middle = (low + high) / 2
+        middle = (self.end("low") + self.end("high")) / 2
         near = [point for point in self.points if abs(point[0] - middle) <= span]
         if len({point[0] for point in near}) < 3:
             return
         volts = np.array([point[0] for point in near])
         amps = np.array([point[1] for point in near])
         slope, offset = np.polyfit(volts, amps, 1)
-        scatter = float(np.sqrt(np.mean((amps - (slope * volts + offset)) ** 2)))
+        residuals = amps - (slope * volts + offset)
+        scatter = float(np.sqrt(np.mean(residuals ** 2)))
         if slope >= 0 or scatter > abs(slope) * resolution:
             raise RailError(f"{self.name}: the held current scatters by {scatter * 1e12:.2f} pA about a slope of "
-                            f"{slope * 1e9:.3f} nS, more than one {resolution * 1e3:g} mV bracket of current, "
-                            f"so the sign change lies inside the noise ({self.describe()})")
+                            f"{slope * 1e9:.3f} nS, more than one {resolution * 1e3:g} mV bracket of current, so the sign "
+                            f"change lies inside the noise "
+                            f"({self.describe()})")
 
-    def end(self, worse):
+    def end(self, worse=None):
         found = self.bracket()
         if found is None:
             raise RailError(f"{self.name}: no sign change of the held current in {len(self.points)} runs "
                             f"({self.describe()}), so the node has no balance here")
-        return found[0][0] if worse == "low" else found[1][0]
+        return found[0][0] if (worse or self.worse) == "low" else found[1][0]
 
-    def end_current(self, worse):
+    def end_current(self, worse=None):
         found = self.bracket()
-        return found[0][1] if worse == "low" else found[1][1]
+        if found is None:
+            raise RailError(f"{self.name}: no sign change of the held current, so no end current")
+        return found[0][1] if (worse or self.worse) == "low" else found[1][1]
 
     def describe(self):
-        return ", ".join(f"{volts * 1e3:.2f} mV: {current * 1e12:+.2f} pA" for volts, current in sorted(self.points))
+        return ", ".join(f"{volts * 1e3:.3f} mV: {current * 1e12:+.2f} pA" for volts, current in sorted(self.points))
 
 
-def find_balance(start, measure_currents, first=None, runs=SEARCH_RUNS, resolution=RESOLUTION, report=None):
-    """Bracket the zero of each held node's current to the resolution; returns a Balance for each node.
+def find_balance(start, measure_currents, first=None, worse="low", runs=SEARCH_RUNS, resolution=RESOLUTION,
+                 report=None):
+    """Bracket the zero of each held node's current until it is resolved; returns a Balance for each node.
 
     measure_currents takes the held values and returns the held currents of
     one run. first holds the currents of a run already made at start.
     """
-    balances = {name: Balance(name) for name in start}
+    balances = {name: Balance(name, worse) for name in start}
     values = dict(start)
     if first is not None:
         for name in start:
@@ -632,11 +647,10 @@ def find_balance(start, measure_currents, first=None, runs=SEARCH_RUNS, resoluti
         if report:
             report(attempt + 1, values, currents)
     for balance in balances.values():
-        balance.end("low")
+        balance.end()
     open_ = [f"{balance.name} ({balance.describe()})" for balance in balances.values() if not balance.resolved(resolution)]
-    if open_:
-        raise RailError(f"the balance is not bracketed to {resolution * 1e3:g} mV in {runs} runs: {'; '.join(open_[:3])}")
-    return balances
+    raise RailError(f"the balance is not resolved to {resolution * 1e3:g} mV and {HELD_LIMIT * 1e12:g} pA "
+                    f"in {runs} runs: {'; '.join(open_[:3])}")
 
 
 def level(deck, folder=None, tag=None, cycles=FINAL_CYCLES, window=FINAL_WINDOW, steps=None, alongside=None):
@@ -693,7 +707,7 @@ def level(deck, folder=None, tag=None, cycles=FINAL_CYCLES, window=FINAL_WINDOW,
                   file=sys.stderr)
 
         start = {hold.param: values[hold.param] for hold in deck.holds}
-        balances = find_balance(start, measure_currents, run.currents if levelled else None, report=report)
+        balances = find_balance(start, measure_currents, run.currents if levelled else None, deck.worse, report=report)
         for name, balance in balances.items():
             print(f"{tag} balance {name}: {balance.end('low') * 1e3:.2f} to {balance.end('high') * 1e3:.2f} mV, "
                   f"held {balance.end_current('low') * 1e12:+.2f} / {balance.end_current('high') * 1e12:+.2f} pA", file=sys.stderr)
@@ -808,7 +822,7 @@ def figures(run):
     prebias = [item.param for item in deck.holds if item.prebias and item.param in run.balances]
     if prebias:
         found["prebias_max_v"] = measure.worst([abs(run.balances[name].end("high")) for name in prebias], "max")
-        found["held_pa"] = 1e12 * measure.worst([abs(balance.end_current(deck.worse)) for balance in run.balances.values()], "max")
+        found["held_pa"] = 1e12 * measure.worst([abs(balance.end_current()) for balance in run.balances.values()], "max")
     inside = (time >= run.start) & (time <= run.end)
     for name, nodes in deck.stresses:
         traces = np.array([evaluate(vectors, f"v({node})")[inside] for node in nodes])
