@@ -16,7 +16,7 @@ BENCHES = {
     "wake": "cherect.detector:wake",
     "idle": "cherect.detector:idle",
     "charge": "cherect.detector:charge",
-    "leak": "cherect.whole:leak",
+    "leak": "cherect.leak:leak",
 }
 
 
