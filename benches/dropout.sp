@@ -1,68 +1,53 @@
-* dropout.sp: carrier stopped after 600 mV, rail 10 us later, ff_hot
+* dropout: chain on a held 1.8 V rail after its 600 mV carrier stops
 * ---------------------------------------------------------------------------
-* dropout.sp              rail after the carrier stops, ff_hot
+* dropout.sp              chain current after the carrier stops
 * ---------------------------------------------------------------------------
-
-* The corner (ff, 70 C, bcs passives) comes from a header put ahead of
-* this deck, as runs/dropout.txt shows.
-.option method=gear reltol=1e-4
 
 .include ../build/xschem/stage.spice
-.include ../build/xschem/clamp.spice
-.include ../build/xschem/pgdet.spice
-.include ../build/xschem/loadsw.spice
 .include ../spice/mult.spice
-.include ../benches/rfsource.spice
+.include rfsource.spice
 
-.param emf  = 300m
-.param stop = 2.0u
-.param rail = 2.3
-.param dp   = 0
-.param vpa  = 0.07
-.param vpb  = 0.07
+.param emf  = 0.2
+.param rail = 1.8
+.param stop = 1
+.param pa1 = 0.05  pa2 = 0.05  pa3 = 0.05  pa4 = 0.05
+.param pb1 = 0.05  pb2 = 0.05  pb3 = 0.05  pb4 = 0.05
+.param p1  = 0.225  p2 = 0.675  p3 = 1.125  p4 = 1.575
+.param n1  = 0.45   n2 = 0.9    n3 = 1.35
 
-* macro from its blocks as in cherect.spice, 0 V ammeter at the multiplier
-xsrc    rfin  0 rfburst emf={emf} stop={stop} cin=775f
-xmult   rfin  vmult 0 mult
-vmult   vmult vstore 0
-xcstore vstore 0 cap_cmim w=70.7u l=70.7u m=4
-xclamp  vstore 0 clamp
-xpgdet  vstore pd pg 0 pgdet
-xloadsw vstore pg pd vload 0 loadsw
+* The carrier runs until time stop, which the driver sets only for the run
+* that measures the dropout; the levelling runs keep it far beyond their end.
+xsrc  rfin 0 rfburst emf={emf} stop={stop}
 
-* awake, tag load
-vpd   pdrive 0  0
-rpd   pdrive pd 10k
-rtag  vload 0   1meg
-ctag  vload 0   2p
+* chain alone into the held rail, 0 V ammeter at its output
+xmult rfin vmult 0 mult
+vmult vmult vstore 0
+vrail vstore 0 {rail}
 
-* presets near the 600 mV steady state
-.ic v(vstore)={rail} v(vload)={rail} v(pg)={rail}
-.ic v(xmult.n1)={rail/4} v(xmult.n2)={rail/2} v(xmult.n3)={3*rail/4}
-.ic v(xmult.x1.p)={rail/8+dp}   v(xmult.x2.p)={3*rail/8+dp}
-.ic v(xmult.x3.p)={5*rail/8+dp} v(xmult.x4.p)={7*rail/8+dp}
-.ic v(xmult.x1.ga)={rail/8+dp-vpa}   v(xmult.x2.ga)={3*rail/8+dp-vpa}
-.ic v(xmult.x3.ga)={5*rail/8+dp-vpa} v(xmult.x4.ga)={7*rail/8+dp-vpa}
-.ic v(xmult.x1.gb)={rail/4-vpb}   v(xmult.x2.gb)={rail/2-vpb}
-.ic v(xmult.x3.gb)={3*rail/4-vpb} v(xmult.x4.gb)={rail-vpb}
+* steady state of the stages, the pumping nodes and the pre-bias
+.ic v(xmult.n1)={n1} v(xmult.n2)={n2} v(xmult.n3)={n3}
+.ic v(xmult.x1.p)={p1} v(xmult.x2.p)={p2} v(xmult.x3.p)={p3} v(xmult.x4.p)={p4}
+.ic v(xmult.x1.ga)={p1-pa1} v(xmult.x2.ga)={p2-pa2} v(xmult.x3.ga)={p3-pa3} v(xmult.x4.ga)={p4-pa4}
+.ic v(xmult.x1.gb)={n1-pb1} v(xmult.x2.gb)={n2-pb2} v(xmult.x3.gb)={n3-pb3} v(xmult.x4.gb)={rail-pb4}
 
-.save v(rfin) v(vstore) v(vload) v(pg) i(vmult)
-.save v(xmult.x2.p) v(xmult.x2.ga) v(xmult.n2) v(xmult.x2.gb) v(xmult.n1)
-.save v(xmult.x4.p) v(xmult.x4.ga) v(xmult.x4.gb)
-.tran 22.2p 12u 0 22.2p
+*@ carrier  rfin  0.6  900meg
+*@ emf      emf   50
+*@ hold     pa1   xmult.x1.p  xmult.x1.ga  prebias
+*@ hold     pa2   xmult.x2.p  xmult.x2.ga  prebias
+*@ hold     pa3   xmult.x3.p  xmult.x3.ga  prebias
+*@ hold     pa4   xmult.x4.p  xmult.x4.ga  prebias
+*@ hold     pb1   xmult.n1    xmult.x1.gb  prebias
+*@ hold     pb2   xmult.n2    xmult.x2.gb  prebias
+*@ hold     pb3   xmult.n3    xmult.x3.gb  prebias
+*@ hold     pb4   vmult       xmult.x4.gb  prebias
+*@ follow   p1    v(xmult.x1.p)
+*@ follow   p2    v(xmult.x2.p)
+*@ follow   p3    v(xmult.x3.p)
+*@ follow   p4    v(xmult.x4.p)
+*@ follow   n1    v(xmult.n1)
+*@ follow   n2    v(xmult.n2)
+*@ follow   n3    v(xmult.n3)
+*@ mean     iout_na  i(vmult)  1e9
 
-.control
-run
-meas tran vpin    pp v(rfin)   from=1.9u  to=2.0u
-meas tran vstop   avg v(vstore) from=1.95u to=2.0u
-meas tran vlater  avg v(vstore) from=11.95u to=12.0u
-meas tran imult   avg i(vmult)  from=2.0u  to=12.0u
-meas tran imult_on avg i(vmult) from=1.9u  to=2.0u
-let pa = v(xmult.x2.p)-v(xmult.x2.ga)
-let pb = v(xmult.n2)-v(xmult.x2.gb)
-meas tran prebias_a avg pa from=1.95u to=2.0u
-meas tran prebias_b avg pb from=1.95u to=2.0u
-meas tran prebias_a_late avg pa from=11.95u to=12.0u
-meas tran prebias_b_late avg pb from=11.95u to=12.0u
-.endc
+.tran 22.2p 2.222u
 .end
