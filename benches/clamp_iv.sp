@@ -19,6 +19,7 @@ let iclamp = -i(vrail)
 * figures
 let last      = length(iclamp) - 1
 let i_1v8_na  = iclamp[0] * 1e9
+let i_2v0_na  = iclamp[20] * 1e9
 let i_2v4_na  = iclamp[60] * 1e9
 let i_3v0_ua  = iclamp[last] * 1e6
 let ratio     = i_3v0_ua * 1e3 / i_1v8_na
@@ -28,6 +29,7 @@ let low_vds_v = v(xclamp.n2)[last]
 let rail_v    = v(vstore)[last]
 echo "rail_v    = $&rail_v"
 echo "i_1v8_na  = $&i_1v8_na"
+echo "i_2v0_na  = $&i_2v0_na"
 echo "i_2v4_na  = $&i_2v4_na"
 echo "i_3v0_ua  = $&i_3v0_ua"
 echo "ratio     = $&ratio"
