@@ -11,7 +11,6 @@ from . import measure, rail, raw
 from .measure import MeasureError
 from .raw import RawError
 
-ON_CYCLES = 100
 STOP_WINDOW = 10
 AFTER = 10e-6
 LATE_WINDOW = 100e-9
@@ -35,18 +34,17 @@ def after_stop(time, current, prebias, stop, frequency, after=AFTER):
     if stop <= 0 or after <= LATE_WINDOW:
         raise MeasureError(f"a stop at {stop:.4g} s with {after:.4g} s after it cannot be measured")
     later = stop + after
-    if float(time[-1]) < later * (1 - 1e-9):
-        raise MeasureError(f"the run ends at {time[-1] * 1e6:.3f} us, before {later * 1e6:.3f} us")
+    if float(time[-1]) < later:
+        raise MeasureError(f"the run ends at {time[-1] * 1e6:.4f} us, before {later * 1e6:.4f} us")
     if not prebias:
         raise MeasureError("no pre-bias traces to measure")
     before = stop - STOP_WINDOW / frequency
-    end = min(later, float(time[-1]))
-    delivered = measure.mean(time, current, end - LATE_WINDOW, end)
+    delivered = measure.mean(time, current, later - LATE_WINDOW, later)
     found = {
         "reverse_na": max(0.0, -delivered) * 1e9,
         "ion_na": measure.cycle_mean(time, current, frequency, before, stop) * 1e9,
         "vstop_v": measure.worst([measure.cycle_mean(time, trace, frequency, before, stop) for trace in prebias], "max"),
-        "vlater_v": measure.worst([measure.mean(time, trace, end - LATE_WINDOW, end) for trace in prebias], "max"),
+        "vlater_v": measure.worst([measure.mean(time, trace, later - LATE_WINDOW, later) for trace in prebias], "max"),
     }
     return found
 
@@ -55,26 +53,13 @@ def after_stop(time, current, prebias, stop, frequency, after=AFTER):
 # Runs
 # ---------------------------------------------------------------------------
 
-def end_state(run):
-    """Parameters that start a new run where this one ended."""
-    time = raw.vector(run.vectors, "time")
-    values = dict(run.values)
-    for follow in run.deck.follows:
-        values[follow.param] = measure.cycle_mean(time, rail.evaluate(run.vectors, follow.expression),
-                                                  run.deck.frequency, run.start, run.end)
-    for hold in run.deck.holds:
-        values[hold.param] = measure.cycle_mean(time, rail.evaluate(run.vectors, hold.expression),
-                                                run.deck.frequency, run.start, run.end)
-    return values
-
-
-def stopped(deck, values, folder):
-    """The carrier on for ON_CYCLES from the end state, then off for AFTER."""
+def stopped(run, cycles, folder):
+    """The levelled final run made again from its own presets, with the carrier stopped at its end and 10 us more."""
+    deck = run.deck
     period = 1 / deck.frequency
-    stop = ON_CYCLES * period
-    values = values | {"stop": stop}
-    cycles = ON_CYCLES + AFTER / period
-    vectors = rail.simulate(deck, values, cycles, "dropout_stop", folder, tmax=STOP_STEP)
+    stop = cycles * period
+    values = run.values | {"stop": stop}
+    vectors = rail.simulate(deck, values, cycles + AFTER / period + 1, "dropout_stop", folder, tmax=STOP_STEP)
     return vectors, stop
 
 
@@ -84,18 +69,19 @@ def dropout(path, folder):
         raise rail.RailError(f"{path}: the deck needs a numeric .param stop")
     run = rail.level(deck, folder, cycles=FINAL_CYCLES, window=FINAL_WINDOW)
     steady = rail.figures(run)
-    rail.check(run, steady)
 
-    vectors, stop = stopped(deck, end_state(run), folder)
+    vectors, stop = stopped(run, FINAL_CYCLES, folder)
     time = raw.vector(vectors, "time")
     prebias = [rail.evaluate(vectors, hold.expression) for hold in deck.holds if hold.prebias]
     found = after_stop(time, rail.evaluate(vectors, "i(vmult)"), prebias, stop, deck.frequency)
 
-    measure.report("vpin_mv", steady["vpin_mv"])
-    measure.report("iout_na", steady["iout_na"])
-    measure.report("prebias_max_v", steady["prebias_max_v"])
+    for name in ("vpin_mv", "iout_na", "prebias_max_v", "prebias_drift_mv"):
+        measure.report(name, steady[name])
     for name, value in found.items():
         measure.report(name, value)
+
+    # the steady state is judged after its figures are printed, as the rail benches do
+    rail.check(run, steady)
 
 
 def main(argv=None):

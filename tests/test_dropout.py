@@ -12,7 +12,7 @@ from cherect.measure import MeasureError
 from cherect.raw import RawError
 
 FREQUENCY = 900e6
-STOP = 100 / FREQUENCY
+STOP = 200 / FREQUENCY
 
 
 def record(on=2e-6, off=-0.5e-6, prebias=(0.12, 0.09), decay=17e-6, end=STOP + 10.2e-6):
