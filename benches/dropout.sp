@@ -32,6 +32,10 @@ vrail vstore 0 {rail}
 
 *@ carrier  rfin  0.6  900meg
 *@ emf      emf   50
+*@ worse    high
+*@ preset   ff_hot  emf=0.4036 pa1=0.06827 pa2=0.09507 pa3=0.10720 pa4=0.09572
+*@ preset   ff_hot  pb1=0.07933 pb2=0.08737 pb3=0.07750 pb4=0.05895
+*@ preset   ff_hot  p1=0.257 p2=0.692 p3=1.107 p4=1.543 n1=0.473 n2=0.897 n3=1.324
 *@ hold     pa1   xmult.x1.p  xmult.x1.ga  prebias
 *@ hold     pa2   xmult.x2.p  xmult.x2.ga  prebias
 *@ hold     pa3   xmult.x3.p  xmult.x3.ga  prebias

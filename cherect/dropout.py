@@ -75,7 +75,7 @@ def dropout(path, folder):
     prebias = [rail.evaluate(vectors, hold.expression) for hold in deck.holds if hold.prebias]
     found = after_stop(time, rail.evaluate(vectors, "i(vmult)"), prebias, stop, deck.frequency)
 
-    for name in ("vpin_mv", "iout_na", "prebias_max_v", "prebias_drift_mv"):
+    for name in ("vpin_mv", "iout_na", "prebias_max_v", "held_pa"):
         measure.report(name, steady[name])
     for name, value in found.items():
         measure.report(name, value)
