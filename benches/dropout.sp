@@ -33,6 +33,12 @@ vrail vstore 0 {rail}
 *@ carrier  rfin  0.6  900meg
 *@ emf      emf   50
 *@ worse    high
+*@ preset   ss_cold emf=0.0506 pa1=0.06469 pa2=0.10937 pa3=0.12408 pa4=0.10383
+*@ preset   ss_cold pb1=0.05118 pb2=0.06140 pb3=0.05062 pb4=0.02680
+*@ preset   ss_cold p1=0.252 p2=0.684 p3=1.122 p4=1.563 n1=0.445 n2=0.880 n3=1.322
+*@ preset   tt      emf=0.1409 pa1=0.05319 pa2=0.08568 pa3=0.09897 pa4=0.08573
+*@ preset   tt      pb1=0.05780 pb2=0.06607 pb3=0.05644 pb4=0.03609
+*@ preset   tt      p1=0.256 p2=0.693 p3=1.116 p4=1.552 n1=0.467 n2=0.895 n3=1.328
 *@ preset   ff_hot  emf=0.4036 pa1=0.06827 pa2=0.09507 pa3=0.10720 pa4=0.09572
 *@ preset   ff_hot  pb1=0.07933 pb2=0.08737 pb3=0.07750 pb4=0.05895
 *@ preset   ff_hot  p1=0.257 p2=0.692 p3=1.107 p4=1.543 n1=0.473 n2=0.897 n3=1.324
