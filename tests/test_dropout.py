@@ -26,48 +26,76 @@ def record(on=2e-6, off=-0.5e-6, prebias=(0.12, 0.09), decay=17e-6, end=STOP + 1
     return time, current, traces
 
 
+def measured(time, current, traces, moment=STOP + 10e-6):
+    return dropout.at_stop(time, current, traces, STOP, FREQUENCY) | dropout.after_stop(time, current, traces, moment)
+
+
 def test_known_reverse_current_and_prebias():
-    time, current, traces = record()
-    found = dropout.after_stop(time, current, traces, STOP, FREQUENCY)
+    found = measured(*record())
     assert found["reverse_na"] == pytest.approx(500, rel=1e-3)
     assert found["ion_na"] == pytest.approx(2000, rel=1e-3)
     assert found["vstop_v"] == pytest.approx(0.12, abs=1e-4)
     assert found["vlater_v"] == pytest.approx(0.12 * np.exp(-10e-6 / 17e-6), rel=1e-2)
 
 
+def test_later_run_with_its_own_time_axis():
+    time, current, traces = record()
+    after = time >= STOP + 0.2e-6
+    shifted = time[after] - (STOP + 0.2e-6)
+    found = dropout.after_stop(shifted, current[after], [trace[after] for trace in traces], 9.8e-6)
+    assert found["reverse_na"] == pytest.approx(500, rel=1e-3)
+
+
 def test_largest_prebias_in_either_order():
     for order in ((0.12, 0.09), (0.09, 0.12)):
-        time, current, traces = record(prebias=order)
-        assert dropout.after_stop(time, current, traces, STOP, FREQUENCY)["vstop_v"] == pytest.approx(0.12, abs=1e-4)
+        assert measured(*record(prebias=order))["vstop_v"] == pytest.approx(0.12, abs=1e-4)
+        assert measured(*record(prebias=order))["vlater_v"] == pytest.approx(0.12 * np.exp(-10e-6 / 17e-6), rel=1e-2)
 
 
 def test_chain_that_still_delivers_takes_nothing():
-    time, current, traces = record(off=+0.3e-6)
-    assert dropout.after_stop(time, current, traces, STOP, FREQUENCY)["reverse_na"] == 0.0
+    assert measured(*record(off=+0.3e-6))["reverse_na"] == 0.0
 
 
 def test_reverse_current_is_a_magnitude_of_the_drain():
-    time, current, traces = record(off=-1.2e-6)
-    assert dropout.after_stop(time, current, traces, STOP, FREQUENCY)["reverse_na"] == pytest.approx(1200, rel=1e-3)
+    assert measured(*record(off=-1.2e-6))["reverse_na"] == pytest.approx(1200, rel=1e-3)
 
 
 def test_run_that_ends_early_fails():
     time, current, traces = record(end=STOP + 6e-6)
     with pytest.raises(MeasureError, match="before"):
-        dropout.after_stop(time, current, traces, STOP, FREQUENCY)
+        dropout.after_stop(time, current, traces, STOP + 10e-6)
+
+
+def test_stop_outside_the_run_fails():
+    time, current, traces = record()
+    with pytest.raises(MeasureError):
+        dropout.at_stop(time[time < STOP / 2], current[time < STOP / 2], [trace[time < STOP / 2] for trace in traces],
+                        STOP, FREQUENCY)
 
 
 def test_non_finite_record_fails():
     time, current, traces = record()
     current[-10] = np.nan
     with pytest.raises(MeasureError):
-        dropout.after_stop(time, current, traces, STOP, FREQUENCY)
+        measured(time, current, traces, time[-1])
 
 
 def test_no_prebias_traces_fail():
     time, current, _ = record()
     with pytest.raises(MeasureError):
-        dropout.after_stop(time, current, [], STOP, FREQUENCY)
+        dropout.at_stop(time, current, [], STOP, FREQUENCY)
+    with pytest.raises(MeasureError):
+        dropout.after_stop(time, current, [], STOP + 10e-6)
+
+
+def test_end_state_sets_the_presets_from_the_last_point(tmp_path, write_raw):
+    deck = rail.read_deck(Path(__file__).resolve().parent.parent / "benches" / "dropout.sp")
+    names = ["time", "v(xmult.x1.p)", "v(xmult.x1.ga)"]
+    path = write_raw("end.raw", names, [np.array([0.0, 1e-9]), np.array([0.20, 0.25]), np.array([0.18, 0.17])])
+    vectors = raw.read(path)
+    deck.holds = [hold for hold in deck.holds if hold.param == "pa1"]
+    deck.follows = [follow for follow in deck.follows if follow.param == "p1"]
+    assert dropout.end_state(deck, vectors) == {"pa1": pytest.approx(0.08), "p1": pytest.approx(0.25)}
 
 
 def test_garbled_raw_fails(write_raw):
