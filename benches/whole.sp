@@ -9,10 +9,12 @@
 .include ../build/xschem/loadsw.spice
 .include ../spice/cherect.spice
 .include rfsource.spice
+.include lowrail.spice
 
 .param emf  = 56m
 .param v0   = 0.7
 .param vend = 2.1
+.param lowrail = {v0}
 
 * source, macro, awake
 xsrc  rfin 0 rfsource emf={emf}

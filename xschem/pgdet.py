@@ -28,7 +28,7 @@ SINK_LENGTH   = 30
 def devices():
     rows = [
         # power-down input
-        ("M1",  HV_NMOS, ("pd", "vstore", "vss", "vss"),    (0.3, 20),  "pd pull-down, about 20 nA at 1.8 V"),
+        ("M1",  HV_NMOS, ("pd", "pdn", "vss", "vss"),       (0.3, 20),  "pd pull-down, gate on pdn: holds a\nfloating pd low while awake and is\noff once pd is driven past the\nSchmitt, so power-down sees leakage"),
         ("M2",  HV_PMOS, ("ipm", "pd", "vstore", "vstore"), (0.3, 1),   "pd Schmitt, minimum width,\nno static current"),
         ("M3",  HV_PMOS, ("pdn", "pd", "ipm", "vstore"),    (0.3, 1),   ""),
         ("M4",  HV_PMOS, ("vss", "pdn", "ipm", "vstore"),   (0.3, 1),   "pd Schmitt feedback"),
@@ -69,6 +69,7 @@ def devices():
 
     rows += [
         ("C4", CMIM,  ("vstore", "y"), (2, 2),  "kick: holds y up on a 1 V/us ramp,\n0.06 nA on the 10 mV/us ramp"),
+        ("C5", CMIM,  ("pd", "vss"),   (6, 6),  "holds a floating pd near vss while the\nrail rises, against the Schmitt gates'\ncoupling to vstore, until M1 takes over"),
         ("C1", CPARA, ("x", "vss"),    2,       "wire load"),
         ("C2", CPARA, ("y", "vss"),    2,       "wire load"),
         ("C3", CPARA, ("pg", "vss"),   5,       "wire load to loadsw"),
