@@ -5,21 +5,45 @@
 import argparse
 import dataclasses
 import math
+import re
 import subprocess
 import sys
 from pathlib import Path
+
+import numpy as np
 
 from . import detector, measure, rail, raw
 from .measure import MeasureError
 from .raw import RawError
 
 LEAK_WINDOW = 10e-6
-WHOLE_CYCLES = 10800
-BALANCE_RUNS = 3
+BALANCE_RUNS = 4
 BALANCE_CURRENT = 20e-9
 BALANCE_STEP = 0.4
+BALANCE_BRACKET = 0.01
 WHOLE_WINDOW = 200
+POST_WAKE_CYCLES = 1000
+WAKE_MARGIN = 1.15
+MAX_CYCLES = 6000
 THRESHOLD_DECK = Path(__file__).resolve().parent.parent / "benches" / "pgth.sp"
+FALLBACK = re.compile(r"gmin stepping failed|source stepping failed|Transient op started", re.I)
+
+
+@dataclasses.dataclass
+class Preset:
+    rail: float
+    emf: float
+    wake_us: float = None
+    search: bool = True
+
+
+# Balance rail and EMF found by the search at each corner, and the wake time
+# of the main run, so that the search normally ends in one run and the main
+# run stops soon after the window that follows the wake. A corner that is
+# not listed starts from the deck's defaults and runs MAX_CYCLES.
+PRESETS = {
+    ("tt", 27.0): Preset(rail=1.611, emf=0.1335, wake_us=4.6),
+}
 
 
 # ---------------------------------------------------------------------------
@@ -42,7 +66,7 @@ def leak(path):
 # ---------------------------------------------------------------------------
 
 def falling_threshold(folder):
-    """Run the slow-ramp threshold deck on the same cells and corner."""
+    """Rising and falling thresholds from the slow-ramp deck on the same cells and corner."""
     header, netlist, _ = rail.environment()
     lines = [f"* falling threshold for whole", f".include {header.resolve()}", f".include {netlist.resolve()}"]
     lines += [line for line in THRESHOLD_DECK.read_text().splitlines()[1:] if line.strip().lower() != ".end"]
@@ -51,8 +75,9 @@ def falling_threshold(folder):
     deck.write_text("\n".join(lines) + "\n")
     (Path(folder) / "pgth.raw").unlink(missing_ok=True)
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
-    (Path(folder) / "whole_pgth.log").write_text(done.stdout + done.stderr)
-    problems = [line for line in (done.stdout + done.stderr).splitlines() if rail.ERRORS.search(line)]
+    text = done.stdout + done.stderr
+    (Path(folder) / "whole_pgth.log").write_text(text)
+    problems = [line for line in text.splitlines() if rail.ERRORS.search(line) or FALLBACK.search(line)]
     if done.returncode != 0 or problems:
         raise rail.RailError(f"ngspice failed on {deck}: {'; '.join(problems[:2]) or f'exit code {done.returncode}'}")
     vectors = raw.read(Path(folder) / "pgth.raw")
@@ -60,7 +85,60 @@ def falling_threshold(folder):
     found = detector.ramp_thresholds(time, vstore, pg)
     if found.get("fall") is None:
         raise MeasureError("the threshold ramp shows no falling edge of pg")
-    return found["fall"]
+    return found["rise"], found["fall"]
+
+
+# ---------------------------------------------------------------------------
+# Corner presets
+# ---------------------------------------------------------------------------
+
+def corner_key(header_text):
+    """Process and temperature of a corner header, for its presets."""
+    process = re.search(r"cornerMOSlv\.lib\S*\s+mos_(\w+)", header_text)
+    temperature = re.search(r"^\s*\.temp\s+(\S+)", header_text, re.M | re.I)
+    if not process or not temperature:
+        return None
+    try:
+        return process[1].lower(), float(temperature[1])
+    except ValueError:
+        return None
+
+
+def preset(deck, header_text):
+    found = PRESETS.get(corner_key(header_text))
+    if found is None:
+        return Preset(rail=deck.defaults["vend"], emf=deck.defaults[deck.emf])
+    return found
+
+
+def run_cycles(start, frequency):
+    """Main-run length: the expected wake with a margin, then the settling and window after it."""
+    if start.wake_us is None:
+        return MAX_CYCLES
+    wake = math.ceil(start.wake_us * 1e-6 * frequency * WAKE_MARGIN)
+    return min(MAX_CYCLES, wake + POST_WAKE_CYCLES)
+
+
+def needs_longer(time, vstore, rises, frequency, vrise):
+    """Cycles for a second main run when this one ends too soon after, or before, the wake; None when it is long enough."""
+    end = float(time[-1])
+    cycles = round(end * frequency)
+    if rises:
+        if (end - rises[0]) * frequency >= POST_WAKE_CYCLES:
+            return None
+        wake = rises[0]
+    else:
+        # rail slope over the last fifth of the run, extrapolated to the rising threshold
+        tail = time >= 0.8 * end
+        slope = np.polyfit(time[tail], vstore[tail], 1)[0] if np.count_nonzero(tail) > 2 else 0.0
+        if slope <= 0 or vstore[-1] >= vrise:
+            return None
+        wake = end + (vrise - float(vstore[-1])) / slope
+    # a second run is made only where the bound leaves room for the wake and what follows it
+    if math.ceil(wake * frequency) + POST_WAKE_CYCLES > MAX_CYCLES:
+        return None
+    following = min(MAX_CYCLES, math.ceil(wake * frequency * WAKE_MARGIN) + POST_WAKE_CYCLES)
+    return following if following > cycles else None
 
 
 # ---------------------------------------------------------------------------
@@ -69,7 +147,8 @@ def falling_threshold(folder):
 
 def held(deck, rail_volts):
     """The whole deck with its rail held, for levelling at the end state."""
-    lines = list(deck.lines) + [f"vhold vstore 0 {rail_volts:.6g}", f".param v0={rail_volts:.6g}"]
+    lines = list(deck.lines) + [f"vhold vstore 0 {rail_volts:.6g}", f".param v0={rail_volts:.6g}",
+                                f".param lowrail={rail_volts:.6g}"]
     means = [("hold_ua", "i(vhold)", 1e6)]
     return dataclasses.replace(deck, lines=lines, means=means, holds=[], follows=[])
 
@@ -95,45 +174,84 @@ def level_held(deck, rail_volts, emf, tag, folder, power=None):
     return history[best][0], history[best][1], currents[best], rail._power(history)
 
 
-def steady_state(deck, folder):
-    """Rail at which the macro, awake with its tag load, takes no current from a held rail at 600 mV."""
-    rail_volts, emf = deck.defaults["vend"], deck.defaults[deck.emf]
+def next_rail(history, rail_volts, current):
+    """Next held rail: a secant step inside the bracket once the current has changed sign, else a fixed step."""
+    below = [point for point in history if point[1] > 0]
+    above = [point for point in history if point[1] < 0]
+    following = rail._secant(history, 0.0) if len(history) > 1 else None
+    if below and above:
+        low, high = max(below)[0], min(above)[0]
+        if following is None or not min(low, high) < following < max(low, high):
+            following = (low + high) / 2
+        return following
+    if following is None:
+        following = rail_volts + (BALANCE_STEP if current > 0 else -BALANCE_STEP)
+    return min(max(following, rail_volts - BALANCE_STEP), rail_volts + BALANCE_STEP)
+
+
+def bracket_width(history):
+    below = [point[0] for point in history if point[1] > 0]
+    above = [point[0] for point in history if point[1] < 0]
+    if not below or not above:
+        return None
+    return abs(min(above, key=lambda volts: abs(volts - max(below))) - max(below))
+
+
+def steady_state(deck, folder, start):
+    """Rail at which the macro, awake with its tag load, takes no current from a held rail at 600 mV.
+
+    Where the held current jumps across the bracket (the detector switches
+    the tag load in or out within it) the search stops once the bracket is
+    BALANCE_BRACKET wide, and the carrier stays levelled at its last rail.
+    """
+    rail_volts, emf = start.rail, start.emf
     history, power = [], None
-    for attempt in range(BALANCE_RUNS):
+    for attempt in range(BALANCE_RUNS if start.search else 1):
         emf, amplitude, current, power = level_held(deck, rail_volts, emf, f"whole_balance{attempt + 1}", folder, power)
         history.append((rail_volts, current))
         if abs(current) <= BALANCE_CURRENT:
             break
-        following = rail._secant(history, 0.0) if len(history) > 1 else None
-        if following is None:
-            following = rail_volts + (BALANCE_STEP if current > 0 else -BALANCE_STEP)
-        rail_volts = min(max(following, rail_volts - BALANCE_STEP), rail_volts + BALANCE_STEP)
-    else:
-        # the last rail tried is the one whose carrier was levelled
-        rail_volts = history[-1][0]
+        width = bracket_width(history)
+        if width is not None and width <= BALANCE_BRACKET:
+            print(f"whole: the held current jumps within {width * 1e3:.1f} mV near {rail_volts:.3f} V, "
+                  "so the rail has no balance there", file=sys.stderr)
+            break
+        if attempt < BALANCE_RUNS - 1:
+            rail_volts = next_rail(history, rail_volts, current)
     measure.check_level(amplitude, deck.amplitude, rail.LEVEL_TOLERANCE)
-    return rail_volts, emf, amplitude
+    return rail_volts, emf, amplitude, current
 
 
 def whole(path, folder):
     deck = rail.read_deck(path)
-    vfall = falling_threshold(folder)
+    header = rail.environment()[0]
+    start = preset(deck, header.read_text())
+    vrise, vfall = falling_threshold(folder)
 
     # The chain's input resistance hangs on the rail, so the carrier is
     # levelled where the circuit ends up: at the rail that a held source
     # must neither feed nor sink.
-    rail_end, emf, amplitude = steady_state(deck, folder)
+    rail_end, emf, amplitude, current = steady_state(deck, folder, start)
     values = {deck.emf: emf}
-    vectors = rail.simulate(deck, values, WHOLE_CYCLES, "whole_run", folder)
+    cycles = run_cycles(start, deck.frequency)
+    for attempt in range(2):
+        vectors = rail.simulate(deck, values, cycles, "whole_run" if attempt == 0 else "whole_run2", folder)
+        time = raw.vector(vectors, "time")
+        vstore, vload, pg = (raw.vector(vectors, name) for name in ("v(vstore)", "v(vload)", "v(pg)"))
+        changes = measure.edges(time, pg, vstore)
+        rises = [moment for moment, sense in changes if sense > 0]
+        longer = needs_longer(time, vstore, rises, deck.frequency, vrise) if attempt == 0 else None
+        if longer is None:
+            break
+        print(f"whole: {cycles} cycles end too soon after the wake, made again with {longer}", file=sys.stderr)
+        cycles = longer
     final = rail.examine(deck, values, vectors, WHOLE_WINDOW)
-    time = raw.vector(vectors, "time")
-    vstore, vload, pg = (raw.vector(vectors, name) for name in ("v(vstore)", "v(vload)", "v(pg)"))
 
-    changes = measure.edges(time, pg, vstore)
-    rises = [moment for moment, sense in changes if sense > 0]
     measure.report("vpin_mv", amplitude * 1e3)
     measure.report("pav_dbm", 10 * math.log10(emf ** 2 / (8 * deck.resistance) / 1e-3))
     measure.report("vsteady_v", rail_end)
+    measure.report("isteady_ua", current * 1e6)
+    measure.report("cycles", round(float(time[-1]) * deck.frequency))
     measure.report("vpin_end_mv", final.amplitude * 1e3)
     measure.report("vstore_v", measure.cycle_mean(time, vstore, deck.frequency, final.start, final.end))
     measure.report("vload_v", measure.cycle_mean(time, vload, deck.frequency, final.start, final.end))
@@ -143,9 +261,15 @@ def whole(path, folder):
     # A macro that never wakes has no hold margin; its other figures already
     # fail their rows, so the run ends without that figure and says why.
     if not rises:
-        print(f"whole: pg never rises; the rail ends at {vstore[-1]:.3f} V, so hold_margin_v has no value", file=sys.stderr)
+        tail = time >= 0.8 * time[-1]
+        slope = np.polyfit(time[tail], vstore[tail], 1)[0]
+        print(f"whole: pg never rises in {time[-1] * 1e6:.2f} us; the rail ends at {vstore[-1]:.3f} V, moving "
+              f"{slope * 1e-6 * 1e3:+.2f} mV/us, against a rising threshold of {vrise:.3f} V, "
+              "so hold_margin_v has no value", file=sys.stderr)
         return
     measure.report("twake_us", rises[0] * 1e6)
+    if (time[-1] - rises[0]) * deck.frequency < WHOLE_WINDOW:
+        raise MeasureError(f"pg rises {(time[-1] - rises[0]) * 1e6:.3f} us before the end, inside the window")
     measure.report("hold_margin_v", float(vstore[time >= rises[0]].min()) - vfall)
 
 
