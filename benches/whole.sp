@@ -35,10 +35,6 @@ cload vload 0 2p
 .ic v(xdut.xmult.x3.gb)={3*v0/4} v(xdut.xmult.x4.gb)={v0}
 .ic v(vload)=0
 
-* KLU takes a third off the CPU time of every run here, with the same
-* figures to the last printed digit.
-.option klu
-
 *@ carrier  rfin  0.6  900meg
 *@ emf      emf   50
 *@ mean     vload_v   v(vload)   1

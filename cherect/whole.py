@@ -22,8 +22,8 @@ BALANCE_CURRENT = 20e-9
 BALANCE_STEP = 0.4
 BALANCE_BRACKET = 0.01
 WHOLE_WINDOW = 200
-POST_WAKE_CYCLES = 1000
-WAKE_MARGIN = 1.15
+POST_WAKE_CYCLES = 800
+WAKE_MARGIN = 1.1
 MAX_CYCLES = 6000
 THRESHOLD_DECK = Path(__file__).resolve().parent.parent / "benches" / "pgth.sp"
 FALLBACK = re.compile(r"gmin stepping failed|source stepping failed|Transient op started", re.I)
@@ -35,14 +35,24 @@ class Preset:
     emf: float
     wake_us: float = None
     search: bool = True
+    cycles: int = None
 
 
 # Balance rail and EMF found by the search at each corner, and the wake time
 # of the main run, so that the search normally ends in one run and the main
 # run stops soon after the window that follows the wake. A corner that is
-# not listed starts from the deck's defaults and runs MAX_CYCLES.
+# not listed starts from the deck's defaults and runs MAX_CYCLES. These
+# follow the multiplier, so they are refreshed whenever the chain changes.
+#
+# At ss_cold the held macro takes current at every rail where the tag load
+# is connected, so the rail has no balance. The carrier is levelled at 1.3 V,
+# below the falling threshold. The rail rises only about 10 mV/us from its
+# 0.7 V preset there, so no bounded run reaches the wake; 3,000 cycles show
+# the slope from which the wake is extrapolated.
 PRESETS = {
     ("tt", 27.0): Preset(rail=1.611, emf=0.1335, wake_us=4.6),
+    ("ss", 0.0):  Preset(rail=1.3,   emf=0.0711, search=False, cycles=3000),
+    ("ff", 70.0): Preset(rail=2.074, emf=0.3071, wake_us=0.9),
 }
 
 
@@ -113,6 +123,8 @@ def preset(deck, header_text):
 
 def run_cycles(start, frequency):
     """Main-run length: the expected wake with a margin, then the settling and window after it."""
+    if start.cycles is not None:
+        return min(MAX_CYCLES, start.cycles)
     if start.wake_us is None:
         return MAX_CYCLES
     wake = math.ceil(start.wake_us * 1e-6 * frequency * WAKE_MARGIN)
@@ -263,8 +275,9 @@ def whole(path, folder):
     if not rises:
         tail = time >= 0.8 * time[-1]
         slope = np.polyfit(time[tail], vstore[tail], 1)[0]
+        reach = f", which it would reach at about {(time[-1] + (vrise - vstore[-1]) / slope) * 1e6:.0f} us" if slope > 0 else ""
         print(f"whole: pg never rises in {time[-1] * 1e6:.2f} us; the rail ends at {vstore[-1]:.3f} V, moving "
-              f"{slope * 1e-6 * 1e3:+.2f} mV/us, against a rising threshold of {vrise:.3f} V, "
+              f"{slope * 1e-6 * 1e3:+.2f} mV/us, against a rising threshold of {vrise:.3f} V{reach}, "
               "so hold_margin_v has no value", file=sys.stderr)
         return
     measure.report("twake_us", rises[0] * 1e6)
