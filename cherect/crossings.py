@@ -254,7 +254,11 @@ def judge(bench, figures, problems, table):
             continue
         low, high = row.get("min"), row.get("max")
         ok = (low is None or value >= low) and (high is None or value <= high)
-        verdicts.append((row["name"], figure, value, "met" if ok else "MISSED"))
+        verdict = "met" if ok else "MISSED"
+        # a row stated at some corners only is shown against its limit but judges nothing here
+        if "corners" in row and not ok:
+            verdict = f"over, row at {'/'.join(row['corners'])} only"
+        verdicts.append((row["name"], figure, value, verdict))
     return verdicts
 
 
@@ -303,7 +307,7 @@ def main(argv=None):
                 shown = "" if value is None else f"{value:.6g}"
                 print(f"{bench:<10} {crossing.name:<13} {figure:<18} {shown:<12} {row_name:<24} "
                       f"{limit_text(row):<14} {verdict}")
-                failed += verdict != "met"
+                failed += verdict in ("MISSED", "no figure", "not run")
             for figure, value in figures.items():
                 if figure not in judged:
                     print(f"{bench:<10} {crossing.name:<13} {figure:<18} {value:<12.6g} {'(printed)':<24}")

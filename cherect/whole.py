@@ -159,8 +159,7 @@ def needs_longer(time, vstore, rises, frequency, vrise):
 
 def held(deck, rail_volts):
     """The whole deck with its rail held, for levelling at the end state."""
-    lines = list(deck.lines) + [f"vhold vstore 0 {rail_volts:.6g}", f".param v0={rail_volts:.6g}",
-                                f".param lowrail={rail_volts:.6g}"]
+    lines = list(deck.lines) + [f"vhold vstore 0 {rail_volts:.6g}"]
     means = [("hold_ua", "i(vhold)", 1e6)]
     return dataclasses.replace(deck, lines=lines, means=means, holds=[], follows=[])
 
@@ -168,7 +167,8 @@ def held(deck, rail_volts):
 def level_held(deck, rail_volts, emf, tag, folder, power=None):
     """EMF that gives the stated amplitude with the rail held, the current the rail then takes, and the exponent seen."""
     fixed = held(deck, rail_volts)
-    values, history, currents = {deck.emf: emf}, [], []
+    # the presets follow the held rail, so that the start check compares against it
+    values, history, currents = {deck.emf: emf, "v0": rail_volts, "lowrail": rail_volts}, [], []
     for attempt in range(rail.LEVEL_RUNS):
         vectors = rail.simulate(fixed, values, rail.SHORT_CYCLES, f"{tag}_level{attempt + 1}", folder)
         run = rail.examine(fixed, values, vectors, rail.SHORT_WINDOW)

@@ -8,6 +8,7 @@ ROWS = [
     {"name": "low_side", "figure": "pgth.vrise_v", "min": 1.0, "max": 1.6},
     {"name": "fall", "figure": "pgth.vfall_v", "min": 0.9},
     {"name": "other", "figure": "wake.ton_us", "max": 1.0},
+    {"name": "typical", "figure": "pgth.vrise_v", "max": 1.4, "corners": ["tt"]},
 ]
 
 
@@ -21,7 +22,7 @@ def test_figures_are_read_from_bench_output():
 
 
 def test_rows_of_other_benches_are_left_out():
-    assert set(verdicts({"vrise_v": 1.3, "vfall_v": 1.2})) == {"low_side", "fall"}
+    assert set(verdicts({"vrise_v": 1.3, "vfall_v": 1.2})) == {"low_side", "fall", "typical"}
 
 
 def test_a_window_row_fails_on_either_side():
@@ -70,3 +71,8 @@ def test_bench_deck_keeps_its_circuit_behind_the_header():
     includes = [line for line in lines if line.lower().startswith(".include")]
     assert not any("corner.spice" in line or "xschem/" in line for line in includes)
     assert lines[-1] == ".end" and sum(line.strip() == ".end" for line in lines) == 1
+
+
+def test_row_of_one_corner_is_shown_but_not_failed():
+    assert verdicts({"vrise_v": 1.3, "vfall_v": 1.2})["typical"][1] == "met"
+    assert verdicts({"vrise_v": 1.45, "vfall_v": 1.2})["typical"][1] == "over, row at tt only"
