@@ -13,7 +13,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists schematics deps demo test pytest signoff presets clean
+.PHONY: all netlists schematics deps demo test pytest signoff presets crossings clean
 
 all: netlists
 
@@ -72,6 +72,11 @@ test: netlists pytest signoff
 # corner, recorded in runs/presets.txt; not part of test
 presets: netlists deps
 	$(PYTHON) -m cherect.presets runs/presets.txt
+
+# detector, clamp and multiplier benches at the crossings of the ranges;
+# not part of test
+crossings: netlists deps
+	$(PYTHON) -m cherect.crossings
 
 clean:
 	rm -rf build

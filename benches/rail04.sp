@@ -6,6 +6,10 @@
 .include ../spice/cherect.spice
 .include rfsource.spice
 
+* detector and switch at a low rail
+.param lowrail = {rail}
+.include lowrail.spice
+
 .param emf  = 34m
 .param rail = 0.4
 .param pa1 = 0.128  pa2 = 0.128  pa3 = 0.128  pa4 = 0.128

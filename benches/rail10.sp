@@ -6,6 +6,10 @@
 .include ../spice/cherect.spice
 .include rfsource.spice
 
+* detector and switch at a low rail
+.param lowrail = {rail}
+.include lowrail.spice
+
 .param emf  = 70m
 .param rail = 1.0
 .param pa1 = 0.10  pa2 = 0.10  pa3 = 0.10  pa4 = 0.10
