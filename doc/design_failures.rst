@@ -77,6 +77,33 @@ pgth stopped on 'timestep too small' at the Schmitt trigger's edge with a
 idle did the same with 0.5 us. The caps are now 20 ns in pgth and 50 ns in
 idle.
 
+1.8 Operating point lost at a low rail
+--------------------------------------
+
+With the rail held at 0.4 V at ss_cold every HV device of the detector and
+the switch driver sits deep in weak inversion. Newton found no operating
+point, gmin and source stepping both failed, and ngspice fell back to a
+transient start that ignored every .ic line, so the run started with pg at
+0.105 V, the switch gate at 0.317 V and the pd buffer flipped (held
+detector and switch, ss_cold, schematic). The same fallback started the
+whole-circuit run at ss_cold from a 0.004 V rail instead of 0.7 V. The
+include benches/lowrail.spice now gives .nodeset guesses for the awake,
+pg-low state, and every case converges at every corner without a fallback
+(runs/lowrail.txt).
+
+1.9 pd pull-down drew a microampere
+-----------------------------------
+
+The pd pull-down had its gate on vstore, so with pd driven to the rail it
+conducted in strong inversion: 1.06 uA at 1.8 V and 3.96 uA at 3.0 V at
+ff_hot, against the 20 nA written beside it. Its gate is now on pdn, so it
+holds pd low while the macro is awake and is off in power-down, where it
+carries below 1 pA at every corner. With that change alone a floating pd
+coupled up to 44% of the rail through the Schmitt gates and held the macro
+in power-down at every corner, so a 6 x 6 um MIM capacitor from pd to vss
+keeps it below 0.12 V on a 1 V/us ramp (runs/pd_pulldown.txt). A pd
+released after being driven high now floats high.
+
 2. Measurement
 ==============
 
@@ -153,6 +180,46 @@ almost still over a decade of EMF, and an unbounded secant on log amplitude
 jumped from 2.1 V to 20 mV of EMF (rail30, tt). The EMF now moves by at most
 a factor of four a run until runs lie on both sides of the target, and is
 then interpolated between them.
+2.8 Whole-circuit run too long for CI
+-------------------------------------
+
+The whole-circuit bench took 16 to 23 minutes of CPU a corner. Most of it
+was the 10,800-cycle main run at about 1.9 ms a point, and the rest up to
+twelve held levelling runs of 240 cycles that started from one rail and
+EMF for every corner. The search now starts from the balance found at each
+corner and ends in one held run, and the main run lasts the wake time seen
+at that corner plus 10 %, then up to 800 cycles for the dip, the recovery and the
+200-cycle window. A wake later than expected gets one longer run, bounded
+at 6,000 cycles. The CPU time fell to 8.4 minutes at tt (wake at 4.6 us)
+and 3.0 minutes at ff_hot (wake at 0.9 us, a 1,692-cycle run) in
+`signoff sim` runs of whole at those corners. tt stays above the 8 minutes
+aimed at, because 4.6 us at 50 points a cycle is already about 210,000
+points. Because the window now closes about 1 us after the wake, vload_v is
+the load rail on its way up (1.40 V at tt, 1.35 V at ff_hot) and not the
+settled rail (vsteady_v, 1.61 and 2.07 V).
+
+2.9 Balance search on the first pre-bias network
+-------------------------------------------------
+
+The held-pre-bias search now brackets the zero of each node's branch
+current to 1 mV and fails without a sign change. On the first circuit's
+network at tt (rail04, schematic) the pb nodes found no balance: as they
+were lowered their held current grew more negative, and they ran past
+0 V within eight runs, while the pa nodes crossed zero near 0.07 to
+0.12 V. That network's balance, which the old search reported from its
+preset, is therefore not resolvable, and rail04, prebias and rail30 give no
+figure until a network with a designed limiter current replaces it.
+
+2.10 Input power that followed the time step
+--------------------------------------------
+
+The real power into rfin, taken from the fundamentals of the pin's voltage
+and current, read 0.054 uW at 50 points a cycle and 0.021 uW at 100 for the
+diode-gated chain at 200 mV (tt). Gear's second-order formula turns a
+capacitor's susceptance B into a conductance of B (w h)^3 / 4, and the
+chain's input is almost all susceptance. That numerical loss is now taken
+off, and the two runs agree within 0.9 % (runs/pin_steps.txt).
+
 
 3. Clamp
 ========
@@ -169,6 +236,19 @@ ss_cold and 3.0 V against about 10 uA wanted. The clamp is a stack of three.
 The ratio between the clamp current at ss_cold and 3.0 V and at ff_hot and
 1.8 V is about 20 at L 0.45 um and about 17 at L 2 um, but about 36 at
 L 0.6 to 0.7 um. The clamp uses L 0.7 um.
+3.3 Clamp sized at 3.0 V misses the 2.0 V budget
+-------------------------------------------------
+
+The clamp must sink 1.5 times the chain's current at 3.0 V and 600 mV with
+every gate forced at the largest pre-bias allowed, and draw at most 0.2 uA
+at 2.0 V at ff_hot. The forced chain gives 2.41 uA at ss_cold, so the two
+bounds need a ratio of about 18 between the stack's current at 3.0 V at
+ss_cold and at 2.0 V at ff_hot. No plain stack of diode-connected HV NMOS
+reached more than 10.5 (three devices, L 0.7 um, fingers near 1 um). The
+clamp is sized for 3.0 V: W 1.6 um, one finger, 3.99 uA at ss_cold, and
+0.371 uA at 2.0 V and 102 nA at 1.8 V at ff_hot (runs/clamp_iv.txt). If the
+pre-bias at ss_cold stays at 0.26 V (chain 0.93 uA), W 0.85 um meets both.
+
 
 4. Multiplier
 =============
@@ -218,6 +298,14 @@ track each other, so ss_cold ends only about 0.035 V above ff_hot, where the
 safety rule allows about 0.12 V. By this analysis the row stays out of reach
 at ss_cold by about 20 times with the specified pre-bias, and short at tt.
 
+The 0.0004 uA at ss_cold above, and the -0.020 uA that rail04 printed at
+ss_cold in the first circuit's CI run, came from runs made before a run
+failed on an operating-point fallback (1.8). The rail04 run at ss_cold had
+in fact started from a transient solution with its pre-bias near 0 V, so
+those two figures do not describe the preset circuit. The attempts in the
+table were scratch runs of the chain alone, with no detector, and are not
+affected.
+
 4.2 Stage nodes carrying the carrier
 ------------------------------------
 
@@ -259,11 +347,53 @@ caught.
 4.6 No start-up at ss_cold
 --------------------------
 
-In the whole-circuit run at ss_cold the carrier is levelled to 600 mV with
-the rail held at 1.3 V, where the macro takes no current while pg is low.
-From the 0.7 V preset the chain loads the pin harder, the amplitude falls
-to about 330 mV, and at that level the chain delivers less than the clamp,
-detector and its own reverse current take (rail04 at ss_cold already
-sinks 0.02 uA at 200 mV). The rail falls to 0.03 V and pg never rises. This
-is the rail-current shortfall of 4.1 seen from the whole circuit, and the
-function, one_wake and hold_margin rows stay open on it at ss_cold.
+The earlier version of this note rested on a run whose operating point had
+fallen back to a transient start from a 0.004 V rail, and is replaced.
+At ss_cold the held macro takes current at every rail where the tag load
+is connected (1.61 uA at 1.7 V), and delivers 0.76 uA at 1.3 V with the
+switch open, so no steady state exists with the tag on. From the 0.7 V
+preset the pin amplitude sags to about 450 mV, the pre-bias starts at 0 V,
+and the rail rises only about 10 mV/us. The rising threshold of 1.558 V
+would be reached after roughly 100 us, some 90,000 carrier cycles, far
+beyond any run that CI can afford, so the ss_cold run is bounded at 3,000
+cycles and prints the extrapolated wake. The function, one_wake and
+hold_margin rows stay open at ss_cold on the multiplier's current.
+
+4.7 Charge-pump pre-bias short at ss_cold
+-----------------------------------------
+
+A pump from the carrier (24 fF, three 8u/0.2u diodes stepping twice below
+lo) with 1u/0.2u limiters reached at most about 0.28 V for M1 and 0.25 V
+for M2 unloaded at ss_cold, against 0.35 V (runs/prebias_source.txt). Each
+step loses about 0.09 V. At the 0.3 nA balance current that the limiters
+carry, each diode needs about 0.17 V of forward peak, more than the swing
+allows, so in the chain the pump node sat at lo and the pre-bias fell to
+about 0.1 V (runs/prebias_network.txt), below the first circuit's. The
+variant is not kept, and the first circuit's stage stays in the sources.
+Not fixed: the balance current, the unloaded level and the 600 mV bound
+were not met together with LV MOS diodes at 200 mV in this attempt.
+
+5. Leakage and dropout
+======================
+
+5.1 Leakage split into its parts
+--------------------------------
+
+The leak bench prints the multiplier, clamp and pd pull-down currents from
+a copy of the macro with 0 V ammeters in the same run, and fails above 3 %
+disagreement with the product. At 1.8 V, 70 C and ff the macro drew
+1643 nA: pull-down 1062 nA, multiplier 479 nA, clamp 102 nA (signoff sim
+leak, schematic, before the pull-down change of 1.9). The multiplier figure
+is far above the 38 nA that the budget took, because the pre-bias networks
+leave the gates below their cathodes after the rail ramps.
+
+5.2 Pre-bias search and held-current check at 600 mV
+----------------------------------------------------
+
+At 600 mV the networks conduct 130 to 450 nS near their balance, against
+the 10 nS designed at 200 mV. A first search step taken at 10 nS
+overshot by tens of millivolts and the eight coupled nodes then failed the
+noise check (dropout at ss_cold), and a 1 mV bracket at that slope passes
+up to 450 pA, far above the 10 pA held limit (runs/dropout.txt). The
+search now probes the slope with its first step and moves the worse end of
+a narrow bracket in until it passes less than 10 pA.
