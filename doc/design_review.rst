@@ -34,13 +34,13 @@ that test exists in the project now.
        returns to its own rectifier's cathode. A limiter holds the pre-bias
        to at most 0.2 V.
      - rail04 and rail30 print prebias_max_v, rail30 prints lv_stress_v,
-       dropout run (runs/dropout.txt). Built: prebias_limit_low, prebias_limit_high and lv_stress rows; the dropout run is recorded.
+       dropout run (runs/dropout.txt). Built: lv_stress row; the flat prebias_limit rows are replaced by the headroom rows of R21, and the dropout bench is a row at every corner (dropout_reverse).
    * - R2
      - A pre-bias node started at 0 V charges with a time constant near
        0.3 ms, so a 2.2 us rail bench measures an almost diode-gated chain.
      - blocks rail_current, prebias_gain
      - Rail benches preset every pre-bias node at its steady state.
-     - The rail benches print prebias_drift_mv and fail above 1 mV. Built: pre-bias nodes are held in short runs and preset where the holding current is zero.
+     - The rail benches printed prebias_drift_mv and failed above 1 mV. That check could not fail (R22) and is replaced by the bracketed balance and the 10 pA held limit (R14, R22).
    * - R3
      - Stacked MOS drops drift about -3 mV/K, so the power-good threshold
        falls to 0.95 V at ff_hot.
@@ -107,8 +107,9 @@ that test exists in the project now.
        about 0.4 V through at 600 mV.
      - blocks rail_current, clamp_hold
      - The charging diode reaches the capacitor through a 2 MOhm poly resistor, and a short-channel bleeder and a peak limiter that returns to the pumping node hold it at large swing.
-     - Project rows prebias_limit_low and prebias_limit_high hold
-       prebias_max_v to 0.2 V at rail04 and rail30. Built.
+     - Project rows prebias_limit_low and prebias_limit_high held
+       prebias_max_v to 0.2 V at rail04 and rail30. Met once, then
+       replaced by the headroom rows of R21.
    * - S2
      - A load switch that conducts at a 0.3 to 0.7 V rail takes current
        from the tag's rail unseen, because rail04 asserted pd and wake
@@ -145,7 +146,7 @@ budgets. Status says what covers each finding in the project now.
      - The pre-bias is held at least 0.2 V below the rectifier's own |Vth|
        at each corner, at 200 mV and at 600 mV.
      - rail04 and rail30 print vth_v (a DC run of the rectifier device at
-       the corner) and prebias_headroom_v. STATUS_R11
+       the corner) and prebias_headroom_v. Rows built (prebias_headroom_low, prebias_headroom_high); no figure yet, because no balance of the first network is resolved (pending).
    * - R12
      - The stage's own node swings only 0.18 to 0.21 V below the cathode at
        a 0.4 V rail, so a diode-connected half-wave source reaches 0.09 to
@@ -156,7 +157,7 @@ budgets. Status says what covers each finding in the project now.
        limits its own current.
      - One-stage source run at ss_cold (runs/prebias_source.txt), rail04 at
        every corner with each bracket printed, attempts in the design
-       failure notes. STATUS_R12
+       failure notes. Open: a charge-pump variant reached about 0.28 V unloaded at ss_cold and about 0.1 V in the chain, so the first network stays; one attempt under the revised rule is recorded (design failure note 4.7), and the row stays pending.
    * - R13
      - At ss_cold with the rail at 0.4 or 0.7 V the operating point fell
        back to a transient start and every .ic was ignored, so rail04 and
@@ -166,7 +167,7 @@ budgets. Status says what covers each finding in the project now.
        against its presets. The detector and switch get .nodeset values at
        low rails.
      - pytest: test_rail.py (a fallback log, a lost start, the driver on a
-       fallback log) and test_post.py (a deck's log). STATUS_R13
+       fallback log) and test_post.py (a deck's log). Built. With the nodesets, the held detector and switch at 0.4 and 0.7 V and whole's start converge at every corner (runs/lowrail.txt); the earlier ss_cold statements were corrected in the design failure notes (1.8, 4.1, 4.6).
    * - R14
      - The held-pre-bias search stopped at 0.2 nA, 40 to 60 mV from the
        balance, so the main figure followed the preset (0.192 uA printed at
@@ -177,7 +178,7 @@ budgets. Status says what covers each finding in the project now.
        change fails, and the figure is taken at the worse end.
      - pytest of the search at 10 nS with noise from both sides, a case
        with no balance and one inside its noise; `make presets`
-       (runs/presets.txt). STATUS_R14
+       (runs/presets.txt). Built: search and pytest. `make presets` is built but not run yet, because no balance of the first network is resolved (pending).
    * - R15
      - The peak limiter took most of the charge current at 200 mV, and at
        large swing limiter and charging diode formed a DC path that made
@@ -185,7 +186,7 @@ budgets. Status says what covers each finding in the project now.
      - blocks rail_current, mult_delivers_30, clamp_open
      - A limiter that senses the pre-bias and a self-limiting charge path.
      - rail04 balance at every corner, rail30 mult_na, the clamp_open
-       fault. STATUS_R15
+       fault. Open: the first network stays, and mult_delivers_30 and the clamp_open fault stay pending.
    * - R16
      - The pd pull-down drew 1.00 uA at 1.8 V against 20 nA written beside
        it, and the clamp drew 1.96 uA at 2.13 V at ff_hot.
@@ -195,7 +196,7 @@ budgets. Status says what covers each finding in the project now.
        current at 3.0 V.
      - leak prints the multiplier, clamp and pd pull-down currents apart,
        clamp I-V record with its 2.0 V point (runs/clamp_iv.txt).
-       STATUS_R16
+       Built: the pd pull-down draws below 1 pA with pd at the rail (runs/pd_pulldown.txt) and leak prints its parts. The clamp (1.6u/0.7u) sinks 1.66 times the forced-gate chain at ss_cold but draws 0.371 uA at 2.0 V at ff_hot against 0.2 uA (pending).
    * - R17
      - CI took 33 minutes on 8 cores.
      - degrades every landing
@@ -210,7 +211,7 @@ budgets. Status says what covers each finding in the project now.
      - degrades use
      - make demo and make test install the packages they use, with minimum
        versions; make demo says what it runs and prints its verdict.
-     - A fresh clone with an empty HOME runs .ci/run. STATUS_R18
+     - A fresh clone with an empty HOME runs .ci/run. Built: `make demo` and `make test` install numpy 2 and pytest; .ci/run passed in a fresh clone with an empty HOME (README, section 4).
    * - R19
      - Through the Q 30 match the pin amplitude for one EMF moves with the
        time step, so the available power is largely an artefact.
@@ -226,7 +227,7 @@ budgets. Status says what covers each finding in the project now.
      - blocks rail_current at ss_cold
      - A source that reaches at least 0.35 V at ss_cold with its limiter
        removed, shown on one stage first.
-     - runs/prebias_source.txt. STATUS_R20
+     - runs/prebias_source.txt. Open: 0.28 V against 0.35 V (pending).
    * - R21
      - A limiter that senses the pre-bias only gives more pre-bias at
        larger swing, so a flat 0.2 V cap at 600 mV also caps 200 mV.
@@ -238,7 +239,7 @@ budgets. Status says what covers each finding in the project now.
        0.2 V), because the flat cap is the rule that this finding shows to
        block the main row.
      - rail04 and rail30 print prebias_headroom_v at every corner.
-       STATUS_R21
+       Rows built; no figure yet (see R11).
    * - R22
      - A 5 mV bracket is 8.6 % of current at ss_cold, a limiter that draws
        nothing leaves a balance conductance below 1 nS, and the 1 mV drift
@@ -248,7 +249,7 @@ budgets. Status says what covers each finding in the project now.
        and a held current below 10 pA at the final preset in place of the
        drift check.
      - rail04 and rail30 print held_pa and fail at 10 pA; runs/presets.txt.
-       STATUS_R22
+       Built in the bench: held_pa fails at 10 pA, and pytest covers the search at 10 and 300 nS. The designed limiter current is not in the circuit yet (see R12).
    * - R23
      - rail30 built the macro from its blocks, so a broken clamp pin in the
        product went unseen.
@@ -256,11 +257,11 @@ budgets. Status says what covers each finding in the project now.
      - rail30 instantiates cherect from its netlist, clamp_excess_na is the
        held source's current, and mult_na comes from a second deck of the
        multiplier alone at the same EMF and presets.
-     - The clamp_open fault must fail clamp_hold. STATUS_R23
+     - The clamp_open fault must fail clamp_hold. Built: rail30 on the product with its replay deck, and the fault patched into spice/cherect.spice. Not caught yet, because clamp_hold has no figure on a clean copy (pending).
    * - R24
      - The power-down leakage at ff_hot from measured parts is about
        120 nA against 20 nA.
      - the stretch row was misstated
      - Budget from measured parts, and the stretch row is printed unmet
        with this analysis.
-     - leak prints its parts apart. STATUS_R24
+     - leak prints its parts apart. Built: leak prints the multiplier, clamp and pd pull-down currents; the stretch row is printed unmet.
