@@ -16,7 +16,6 @@ from . import detector, measure, rail, raw
 from .measure import MeasureError
 from .raw import RawError
 
-LEAK_WINDOW = 10e-6
 BALANCE_RUNS = 4
 BALANCE_CURRENT = 20e-9
 BALANCE_STEP = 0.4
@@ -54,21 +53,6 @@ PRESETS = {
     ("ss", 0.0):  Preset(rail=1.3,   emf=0.0711, search=False, cycles=3000),
     ("ff", 70.0): Preset(rail=2.074, emf=0.3071, wake_us=0.9),
 }
-
-
-# ---------------------------------------------------------------------------
-# Power-down leakage
-# ---------------------------------------------------------------------------
-
-def leak(path):
-    """Rail current over the last 10 us, the rail ramped and held."""
-    vectors = raw.read(path)
-    time = raw.vector(vectors, "time")
-    current = -raw.vector(vectors, "i(vrail)")
-    end = float(time[-1])
-    if end < 2 * LEAK_WINDOW:
-        raise MeasureError(f"the run ends at {end * 1e6:.1f} us, too short for a {LEAK_WINDOW * 1e6:.0f} us window")
-    measure.report("i_na", measure.mean(time, current, end - LEAK_WINDOW, end) * 1e9)
 
 
 # ---------------------------------------------------------------------------
