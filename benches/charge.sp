@@ -24,6 +24,13 @@ cslow_tag       slow_load  0  2p
 
 .ic v(vstore)=0.7 v(vload)=0
 
+* awake, pg-low state at the 0.7 V start, which ss_cold cannot reach by
+* gmin or source stepping (as in lowrail.spice)
+.nodeset v(xdet.pdn)=0.7  v(xdet.ipm)=0.7  v(xdet.pdi)=0
+.nodeset v(xdet.h)=0.7    v(xdet.x)=0.1    v(xdet.y)=0.7  v(xdet.yb)=0.7
+.nodeset v(xdet.pn)=0     v(pg)=0
+.nodeset v(xsw.pdn)=0.7   v(xsw.gate)=0.7  v(xsw.mid)=0
+
 .control
 save v(vstore) v(pg) v(vload) v(slow) v(slow_pg)
 tran 10n 120u 0 10n
