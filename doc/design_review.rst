@@ -203,7 +203,7 @@ budgets. Status says what covers each finding in the project now.
      - Per-corner presets, the two prebias decks side by side, the rail30
        replay beside its final run, a shorter whole run.
      - The README states the measured CI time of the run that its figures
-       come from. STATUS_R17
+       come from. Open: about 28 minutes on 8 cores, above the 25 aimed at (README, section 4.1).
    * - R18
      - make test stopped on a missing pytest, numpy 2 was needed but not
        pinned, and make demo printed nothing for minutes and ended in a make
@@ -211,7 +211,7 @@ budgets. Status says what covers each finding in the project now.
      - degrades use
      - make demo and make test install the packages they use, with minimum
        versions; make demo says what it runs and prints its verdict.
-     - A fresh clone with an empty HOME runs .ci/run. Built: `make demo` and `make test` install numpy 2 and pytest; .ci/run passed in a fresh clone with an empty HOME (README, section 4).
+     - A fresh clone with an empty HOME runs .ci/run. Built: `make demo` and `make test` install numpy 2 and pytest; .ci/run installed them and ran to its end in a fresh clone with an empty HOME (README, section 4.1).
    * - R19
      - Through the Q 30 match the pin amplitude for one EMF moves with the
        time step, so the available power is largely an artefact.

@@ -92,7 +92,43 @@ with the numerical loss of the Gear formula taken off (within 0.9 % at 50
 and 100 points a cycle, `runs/pin_steps.txt`), and rail04 and rail10 the
 efficiency from it.
 
-RESULTS_SECTION
+## 4.1 Results
+
+The figures below come from `.ci/run` in a clean clone of commit c03db59
+with an empty HOME (schematic at every corner: tt at 27 C; ss_cold, ss with
+slow passives at 0 C; ff_hot, ff with fast passives at 70 C). No figure
+comes from an extracted layout or from the model, since neither exists yet.
+That run ended SIGNOFF FAIL only on the charge bench at ss_cold, whose
+operating point fell back; its deck now carries .nodeset values, and the
+bench meets both of its rows at every corner in `signoff sim` runs of the
+commit that follows. The held-rail benches give no figure, because the
+first circuit's pre-bias network has no balance that the bracketing search
+resolves (design failure notes 2.9, 4.7 and 5.2).
+
+| Row | Limit | Worst | Corner | Status |
+|-----|-------|-------|--------|--------|
+| rail_current, rail04.iout_ua (uA) | at least 0.4 | | | no balance, pending |
+| clamp_hold, rail30.clamp_excess_na (nA) | at least 0 | | | no balance, pending |
+| prebias_gain, prebias.gain | at least 1.3 | | | no balance, pending |
+| pg_threshold, pgth.vrise_v (V) | 1.0 to 1.6 | 1.558 (least 1.065) | ss_cold | met |
+| pg_threshold_mismatch, 30 samples (V) | 1.0 to 1.6 | 1.569 (least 1.049) | ss_cold | met |
+| wake_time, wake.ton_us (us) | at most 1 | 0.228 | ff_hot | met |
+| startup_no_early_wake, wake.early_v (V) | at most 0.1 | 0.013 | ss_cold | met |
+| idle_current, idle.i_na (nA) | at most 200 | 197.3 | tt | met |
+| model_agreement (%) | at most 15 | | | not built |
+| function_typical, whole.vload_v (V) | 1.0 to 3.0 | 1.401 | tt | met |
+| function, whole.vload_v (V) | 1.0 to 3.0 | 0.0002 | ss_cold | missed at ss_cold (bounded run, no wake) |
+| powerdown_leakage, stretch (nA) | at most 20 | 581.5 | ff_hot, 70 C | missed |
+| pg_fall, pgth.vfall_v (V) | at least 0.9 | 0.947 | ff_hot | met |
+| pg_fall_mismatch (V) | at least 0.9 | 0.924 | ff_hot | met |
+| low_rail_off_04, low_rail_off_07 (nA) | at most 100 | 0.33, 0.34 | ff_hot | met |
+| one_wake, whole.pg_edges | exactly 1 | 0 | ss_cold | missed at ss_cold |
+
+Every unmet row, every part not built yet and each listed miss is in
+`signoff/pending`, which CI prints. The whole of `.ci/run` took about 28
+minutes on 8 cores in that run (the spec check 19 minutes, the two fault
+reruns 6 minutes), above the 25 minutes aimed at. whole took 8.4 minutes at
+tt and 3.0 minutes at ff_hot in `signoff sim` runs.
 
 ## 5. Use
 
