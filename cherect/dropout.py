@@ -2,14 +2,12 @@
 # dropout.py              chain current after the carrier stops
 # ---------------------------------------------------------------------------
 
-import argparse
 import sys
 
 import numpy as np
 
 from . import measure, rail, raw
 from .measure import MeasureError
-from .raw import RawError
 
 STOP_WINDOW = 10
 RING_CYCLES = 200
@@ -113,15 +111,7 @@ def dropout(path, folder):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m cherect.dropout")
-    parser.add_argument("deck")
-    arguments = parser.parse_args(argv)
-    try:
-        dropout(arguments.deck, rail.environment()[2])
-    except (rail.RailError, MeasureError, RawError) as error:
-        print(f"dropout: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return rail.bench_main("dropout", dropout, argv)
 
 
 if __name__ == "__main__":

@@ -857,6 +857,19 @@ def _report_all(found, prefix=""):
         measure.report(prefix + name, value)
 
 
+def bench_main(name, bench, argv=None):
+    """Command line of a one-deck bench: bench(deck, folder) in the run folder, exit 1 on a failed run."""
+    parser = argparse.ArgumentParser(prog=f"python3 -m cherect.{name}")
+    parser.add_argument("deck")
+    arguments = parser.parse_args(argv)
+    try:
+        bench(arguments.deck, environment()[2])
+    except (RailError, MeasureError, RawError) as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m cherect.rail")
     parser.add_argument("--gain", action="store_true", help="two decks: print gain = I(first) / I(second)")

@@ -2,11 +2,9 @@
 # whole.py                whole-macro benches
 # ---------------------------------------------------------------------------
 
-import argparse
 import dataclasses
 import math
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -14,7 +12,6 @@ import numpy as np
 
 from . import detector, measure, rail, raw
 from .measure import MeasureError
-from .raw import RawError
 
 BALANCE_RUNS = 4
 BALANCE_CURRENT = 20e-9
@@ -25,7 +22,6 @@ POST_WAKE_CYCLES = 800
 WAKE_MARGIN = 1.1
 MAX_CYCLES = 6000
 THRESHOLD_DECK = Path(__file__).resolve().parent.parent / "benches" / "pgth.sp"
-FALLBACK = re.compile(r"gmin stepping failed|source stepping failed|Transient op started", re.I)
 
 
 @dataclasses.dataclass
@@ -68,12 +64,7 @@ def falling_threshold(folder):
     deck = Path(folder) / "whole_pgth.sp"
     deck.write_text("\n".join(lines) + "\n")
     (Path(folder) / "pgth.raw").unlink(missing_ok=True)
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
-    text = done.stdout + done.stderr
-    (Path(folder) / "whole_pgth.log").write_text(text)
-    problems = [line for line in text.splitlines() if rail.ERRORS.search(line) or FALLBACK.search(line)]
-    if done.returncode != 0 or problems:
-        raise rail.RailError(f"ngspice failed on {deck}: {'; '.join(problems[:2]) or f'exit code {done.returncode}'}")
+    rail.run_ngspice(deck, folder)
     vectors = raw.read(Path(folder) / "pgth.raw")
     time, vstore, pg = (raw.vector(vectors, name) for name in ("time", "v(vstore)", "v(pg)"))
     found = detector.ramp_thresholds(time, vstore, pg)
@@ -271,15 +262,7 @@ def whole(path, folder):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m cherect.whole")
-    parser.add_argument("deck")
-    arguments = parser.parse_args(argv)
-    try:
-        whole(arguments.deck, rail.environment()[2])
-    except (rail.RailError, MeasureError, RawError) as error:
-        print(f"whole: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return rail.bench_main("whole", whole, argv)
 
 
 if __name__ == "__main__":
