@@ -831,11 +831,13 @@ def figures(run):
     found["vpin_mv"] = run.amplitude * 1e3
     if deck.pin:
         found["pin_uw"] = pin_power(run) * 1e6
+        # the rail is a fixed parameter of the deck, not one that the runs steer
+        parameters = deck.defaults | run.values
         for name, mean, param in deck.efficiencies:
-            if mean not in found or param not in run.values:
+            if mean not in found or param not in parameters:
                 raise RailError(f"{deck.path.name}: efficiency {name} needs the mean {mean} and the parameter {param}")
             scale = next(item[2] for item in deck.means if item[0] == mean)
-            delivered = found[mean] / scale * run.values[param]
+            delivered = found[mean] / scale * parameters[param]
             found[name] = 100 * delivered / (found["pin_uw"] * 1e-6)
     emf = run.values[deck.emf]
     if deck.resistance > 0:

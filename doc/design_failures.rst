@@ -373,6 +373,52 @@ variant is not kept, and the first circuit's stage stays in the sources.
 Not fixed: the balance current, the unloaded level and the 600 mV bound
 were not met together with LV MOS diodes at 200 mV in this attempt.
 
+4.8 Two-step ladder: strong at 200 mV, sinking at 3.0 V
+--------------------------------------------------------
+
+The second attempt pumps each gate one step further through a rung a1 on
+the pumping node (ga into gb, gb into a1, a1 out to lo through a bypassed
+2.2 MOhm resistor), with 0.15u/1u limiters and swing clamps
+(runs/prebias_ladder.txt). Unloaded it settles near 0.255 and 0.24 V at
+ss_cold, short of 0.35 V. With its limiters the one-stage balance lies
+near 0.21, 0.22 and 0.19 V at tt, ss_cold and ff_hot, and the chain gives
+1.21 uA into 0.4 V at tt and 0.133 uA at ss_cold from presets next to that
+balance, three times the row at tt and a third of it at ss_cold, but neither the bracketing search nor the presets record was run to a
+resolved balance with its twelve coupled holds. At 3.0 V and 600 mV each
+stage sinks 0.40 to 0.52 uA through its networks, twice the first circuit's
+backward current, so mult_delivers_30 and the dropout row would be further
+from their limits. The ladder is not kept in the sources.
+
+Three things were learnt on the way. A single 32 um finger passes a fifth
+of the current of four 8 um fingers at 900 MHz, so every pumping diode is
+split into fingers of 8 um at most. A resistor between a pumping diode and
+the node that it charges lets the diode's far end follow the swing through
+the diode's own capacitance, so the first circuit's charging diode (M3,
+whose node na has 21 fF to ground against about 100 fF to ga) sees only
+about a fifth of the swing; the resistor must sit on a node bypassed to its
+DC reference. And behind 1 MOhm a held gate node settles with about 0.6 to
+0.8 us, so a 240-cycle search run reads about 60% of its settled current.
+
+4.9 Why the pre-bias does not follow the threshold
+--------------------------------------------------
+
+At 200 mV every device of the pre-bias networks and the rectifiers runs in
+subthreshold, where each current is a device constant times an exponential
+of its voltages. A shift of every LV threshold by the same amount scales
+all of these constants together, and Kirchhoff's current law then holds
+with every node voltage unchanged. A network built only of the
+rectifier's own device type, whatever its limiter, therefore gives almost
+the same pre-bias at every corner: 0.21, 0.22 and 0.19 V for the ladder,
+and 0.128, 0.133 and 0.095 V for the first circuit (4.1). The rectifiers
+need about 0.23 V at ss_cold and at most 0.14 V at ff_hot, so no such
+network meets the current at ss_cold and the 0.2 V headroom at ff_hot
+together. The same scaling multiplies the limiter current by about 28
+from ss_cold to tt and by about 700 to ff_hot, so 0.3 nA at ss_cold means
+about 0.2 uA a network at ff_hot, which the chain cannot give. The
+following attempt needs an element that does not scale with the
+threshold: a resistor, a capacitor sized for the charge per cycle, or a
+device type with a different threshold.
+
 5. Leakage and dropout
 ======================
 

@@ -157,7 +157,7 @@ budgets. Status says what covers each finding in the project now.
        limits its own current.
      - One-stage source run at ss_cold (runs/prebias_source.txt), rail04 at
        every corner with each bracket printed, attempts in the design
-       failure notes. Open: a charge-pump variant reached about 0.28 V unloaded at ss_cold and about 0.1 V in the chain, so the first network stays; one attempt under the revised rule is recorded (design failure note 4.7), and the row stays pending.
+       failure notes. Open: a charge-pump variant reached about 0.28 V unloaded at ss_cold and about 0.1 V in the chain (design failure note 4.7), and a two-step ladder about 0.255 V unloaded, 1.21 uA at tt and 0.133 uA at ss_cold in the chain from presets next to its one-stage balance, while sinking 0.4 to 0.5 uA a stage at 3.0 V (runs/prebias_ladder.txt, note 4.8). The first network stays; two attempts under the revised rule are recorded, and the row stays pending. Note 4.9 gives the analysis: a network of the rectifier's own device type in subthreshold scales with its threshold and gives nearly the same pre-bias at every corner.
    * - R13
      - At ss_cold with the rail at 0.4 or 0.7 V the operating point fell
        back to a transient start and every .ic was ignored, so rail04 and
@@ -227,7 +227,7 @@ budgets. Status says what covers each finding in the project now.
      - blocks rail_current at ss_cold
      - A source that reaches at least 0.35 V at ss_cold with its limiter
        removed, shown on one stage first.
-     - runs/prebias_source.txt. Open: 0.28 V against 0.35 V (pending).
+     - runs/prebias_source.txt and runs/prebias_ladder.txt. Open: 0.28 and 0.255 V against 0.35 V (pending).
    * - R21
      - A limiter that senses the pre-bias only gives more pre-bias at
        larger swing, so a flat 0.2 V cap at 600 mV also caps 200 mV.
@@ -249,7 +249,7 @@ budgets. Status says what covers each finding in the project now.
        and a held current below 10 pA at the final preset in place of the
        drift check.
      - rail04 and rail30 print held_pa and fail at 10 pA; runs/presets.txt.
-       Built in the bench: held_pa fails at 10 pA, and pytest covers the search at 10 and 300 nS. The designed limiter current is not in the circuit yet (see R12).
+       Built in the bench: held_pa fails at 10 pA, and pytest covers the search at 10 and 300 nS. The designed limiter current is not in the circuit yet (see R12). Under the scaling of note 4.9, 0.3 nA at ss_cold means about 0.2 uA a network at ff_hot; and behind 1 MOhm the 240-cycle search runs read about 60% of the settled held current (listed, hold_settling).
    * - R23
      - rail30 built the macro from its blocks, so a broken clamp pin in the
        product went unseen.

@@ -287,6 +287,25 @@ def test_pin_power_of_a_known_load(tmp_path, write_raw):
     assert rail.pin_power(rail.Run(deck, {}, flipped, 10 / frequency, 20 / frequency, amplitude)) < 0
 
 
+def test_efficiency_takes_the_rail_from_the_deck(tmp_path, write_raw):
+    """0.5 uA into the 0.4 V rail that the deck sets, from 0.385 uW at the pin, is 51.9 %."""
+    from cherect import raw
+    deck = rail.read_deck(write(tmp_path, DECK.replace("*@ worse    low", "*@ worse    low\n*@ pin vpin\n"
+                                                        "*@ efficiency eff_pct iout_ua rail")))
+    frequency, amplitude = 900e6, 0.2
+    time = np.linspace(0, 20 / frequency, 20 * 50 + 1)
+    voltage = amplitude * np.sin(2 * np.pi * frequency * time)
+    names = ["time", "v(rfin)", "i(vpin)", "i(vrail)", "v(a)", "v(b)", "v(c)"]
+    traces = [time, voltage, voltage / 52e3, np.full_like(time, 0.5e-6)] + [np.zeros_like(time)] * 3
+    vectors = raw.read(write_raw("eff.raw", names, traces))
+    run = rail.Run(deck, {"emf": 0.01, "pa1": 0.1, "p1": 0.05}, vectors, 10 / frequency, 20 / frequency, amplitude)
+    found = rail.figures(run)
+    assert found["eff_pct"] == pytest.approx(100 * 0.5e-6 * 0.4 / (amplitude ** 2 / (2 * 52e3)), rel=0.01)
+    wrong = rail.read_deck(write(tmp_path, deck.path.read_text().replace("iout_ua rail", "iout_ua vrail")))
+    with pytest.raises(rail.RailError, match="needs the mean"):
+        rail.figures(rail.Run(wrong, run.values, vectors, run.start, run.end, amplitude))
+
+
 # ---------------------------------------------------------------------------
 # Threshold of the rectifier device
 # ---------------------------------------------------------------------------
