@@ -23,10 +23,11 @@ netlists: $(NETLISTS)
 # Generated schematics
 # ---------------------------------------------------------------------------
 
-# The detector schematic is typed out by its script, and both are committed;
-# pytest checks that they agree.
+# The detector and stage schematics are typed out by their scripts, and both
+# are committed; pytest checks that each agrees with its script.
 schematics:
 	$(PYTHON) xschem/pgdet.py
+	$(PYTHON) xschem/stage.py
 
 # ---------------------------------------------------------------------------
 # Leaf netlists from xschem

@@ -10,8 +10,9 @@
 .param emf  = 0.2
 .param rail = 1.8
 .param stop = 1
-.param pa1 = 0.05  pa2 = 0.05  pa3 = 0.05  pa4 = 0.05
-.param pb1 = 0.05  pb2 = 0.05  pb3 = 0.05  pb4 = 0.05
+.param pa1 = 0.19  pa2 = 0.19  pa3 = 0.19  pa4 = 0.19
+.param pb1 = 0.15  pb2 = 0.15  pb3 = 0.15  pb4 = 0.15
+.param wa1 = -0.3  wa2 = -0.3  wa3 = -0.3  wa4 = -0.3
 .param p1  = 0.225  p2 = 0.675  p3 = 1.125  p4 = 1.575
 .param n1  = 0.45   n2 = 0.9    n3 = 1.35
 
@@ -29,19 +30,12 @@ vrail vstore 0 {rail}
 .ic v(xmult.x1.p)={p1} v(xmult.x2.p)={p2} v(xmult.x3.p)={p3} v(xmult.x4.p)={p4}
 .ic v(xmult.x1.ga)={p1-pa1} v(xmult.x2.ga)={p2-pa2} v(xmult.x3.ga)={p3-pa3} v(xmult.x4.ga)={p4-pa4}
 .ic v(xmult.x1.gb)={n1-pb1} v(xmult.x2.gb)={n2-pb2} v(xmult.x3.gb)={n3-pb3} v(xmult.x4.gb)={rail-pb4}
+.ic v(xmult.x1.a1)={p1-wa1} v(xmult.x2.a1)={p2-wa2} v(xmult.x3.a1)={p3-wa3} v(xmult.x4.a1)={p4-wa4}
+.ic v(xmult.x1.k)={n1} v(xmult.x2.k)={n2} v(xmult.x3.k)={n3} v(xmult.x4.k)={rail}
 
 *@ carrier  rfin  0.6  900meg
 *@ emf      emf   50
 *@ worse    high
-*@ preset   ss_cold emf=0.0506 pa1=0.06469 pa2=0.10937 pa3=0.12408 pa4=0.10383
-*@ preset   ss_cold pb1=0.05118 pb2=0.06140 pb3=0.05062 pb4=0.02680
-*@ preset   ss_cold p1=0.252 p2=0.684 p3=1.122 p4=1.563 n1=0.445 n2=0.880 n3=1.322
-*@ preset   tt      emf=0.1409 pa1=0.05319 pa2=0.08568 pa3=0.09897 pa4=0.08573
-*@ preset   tt      pb1=0.05780 pb2=0.06607 pb3=0.05644 pb4=0.03609
-*@ preset   tt      p1=0.256 p2=0.693 p3=1.116 p4=1.552 n1=0.467 n2=0.895 n3=1.328
-*@ preset   ff_hot  emf=0.4036 pa1=0.06827 pa2=0.09507 pa3=0.10720 pa4=0.09572
-*@ preset   ff_hot  pb1=0.07933 pb2=0.08737 pb3=0.07750 pb4=0.05895
-*@ preset   ff_hot  p1=0.257 p2=0.692 p3=1.107 p4=1.543 n1=0.473 n2=0.897 n3=1.324
 *@ hold     pa1   xmult.x1.p  xmult.x1.ga  prebias
 *@ hold     pa2   xmult.x2.p  xmult.x2.ga  prebias
 *@ hold     pa3   xmult.x3.p  xmult.x3.ga  prebias
@@ -50,6 +44,10 @@ vrail vstore 0 {rail}
 *@ hold     pb2   xmult.n2    xmult.x2.gb  prebias
 *@ hold     pb3   xmult.n3    xmult.x3.gb  prebias
 *@ hold     pb4   vmult       xmult.x4.gb  prebias
+*@ hold     wa1   xmult.x1.p  xmult.x1.a1
+*@ hold     wa2   xmult.x2.p  xmult.x2.a1
+*@ hold     wa3   xmult.x3.p  xmult.x3.a1
+*@ hold     wa4   xmult.x4.p  xmult.x4.a1
 *@ follow   p1    v(xmult.x1.p)
 *@ follow   p2    v(xmult.x2.p)
 *@ follow   p3    v(xmult.x3.p)

@@ -9,8 +9,9 @@
 
 .param emf  = 13m
 .param rail = 0.4
-.param pa1 = 0.128  pa2 = 0.128  pa3 = 0.128  pa4 = 0.128
-.param pb1 = 0.128  pb2 = 0.128  pb3 = 0.128  pb4 = 0.128
+.param pa1 = 0.18  pa2 = 0.18  pa3 = 0.18  pa4 = 0.18
+.param pb1 = 0.16  pb2 = 0.16  pb3 = 0.16  pb4 = 0.16
+.param wa1 = 0.04  wa2 = 0.04  wa3 = 0.04  wa4 = 0.04
 .param p1  = 0.05   p2 = 0.15   p3 = 0.25   p4 = 0.35
 .param n1  = 0.1    n2 = 0.2    n3 = 0.3
 
@@ -24,6 +25,8 @@ vrail vout 0    {rail}
 .ic v(xdut.x1.p)={p1} v(xdut.x2.p)={p2} v(xdut.x3.p)={p3} v(xdut.x4.p)={p4}
 .ic v(xdut.x1.ga)={p1-pa1} v(xdut.x2.ga)={p2-pa2} v(xdut.x3.ga)={p3-pa3} v(xdut.x4.ga)={p4-pa4}
 .ic v(xdut.x1.gb)={n1-pb1} v(xdut.x2.gb)={n2-pb2} v(xdut.x3.gb)={n3-pb3} v(xdut.x4.gb)={rail-pb4}
+.ic v(xdut.x1.a1)={p1-wa1} v(xdut.x2.a1)={p2-wa2} v(xdut.x3.a1)={p3-wa3} v(xdut.x4.a1)={p4-wa4}
+.ic v(xdut.x1.k)={n1} v(xdut.x2.k)={n2} v(xdut.x3.k)={n3} v(xdut.x4.k)={rail}
 
 *@ carrier  rfin  0.2  900meg
 *@ emf      emf   50
@@ -36,6 +39,10 @@ vrail vout 0    {rail}
 *@ hold     pb2   xdut.n2          xdut.x2.gb       prebias
 *@ hold     pb3   xdut.n3          xdut.x3.gb       prebias
 *@ hold     pb4   vout             xdut.x4.gb       prebias
+*@ hold     wa1   xdut.x1.p        xdut.x1.a1
+*@ hold     wa2   xdut.x2.p        xdut.x2.a1
+*@ hold     wa3   xdut.x3.p        xdut.x3.a1
+*@ hold     wa4   xdut.x4.p        xdut.x4.a1
 *@ follow   p1    v(xdut.x1.p)
 *@ follow   p2    v(xdut.x2.p)
 *@ follow   p3    v(xdut.x3.p)

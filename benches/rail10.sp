@@ -12,8 +12,9 @@
 
 .param emf  = 70m
 .param rail = 1.0
-.param pa1 = 0.10  pa2 = 0.10  pa3 = 0.10  pa4 = 0.10
-.param pb1 = 0.10  pb2 = 0.10  pb3 = 0.10  pb4 = 0.10
+.param pa1 = 0.18  pa2 = 0.18  pa3 = 0.18  pa4 = 0.18
+.param pb1 = 0.16  pb2 = 0.16  pb3 = 0.16  pb4 = 0.16
+.param wa1 = 0.0  wa2 = 0.0  wa3 = 0.0  wa4 = 0.0
 .param p1  = 0.125  p2 = 0.375  p3 = 0.625  p4 = 0.875
 .param n1  = 0.25   n2 = 0.5    n3 = 0.75
 
@@ -32,6 +33,8 @@ ctag  vload 0     2p
 .ic v(xdut.xmult.x1.p)={p1} v(xdut.xmult.x2.p)={p2} v(xdut.xmult.x3.p)={p3} v(xdut.xmult.x4.p)={p4}
 .ic v(xdut.xmult.x1.ga)={p1-pa1} v(xdut.xmult.x2.ga)={p2-pa2} v(xdut.xmult.x3.ga)={p3-pa3} v(xdut.xmult.x4.ga)={p4-pa4}
 .ic v(xdut.xmult.x1.gb)={n1-pb1} v(xdut.xmult.x2.gb)={n2-pb2} v(xdut.xmult.x3.gb)={n3-pb3} v(xdut.xmult.x4.gb)={rail-pb4}
+.ic v(xdut.xmult.x1.a1)={p1-wa1} v(xdut.xmult.x2.a1)={p2-wa2} v(xdut.xmult.x3.a1)={p3-wa3} v(xdut.xmult.x4.a1)={p4-wa4}
+.ic v(xdut.xmult.x1.k)={n1} v(xdut.xmult.x2.k)={n2} v(xdut.xmult.x3.k)={n3} v(xdut.xmult.x4.k)={rail}
 
 *@ carrier  rfin  0.4  900meg
 *@ emf      emf   50
@@ -46,6 +49,10 @@ ctag  vload 0     2p
 *@ hold     pb2   xdut.xmult.n2    xdut.xmult.x2.gb prebias
 *@ hold     pb3   xdut.xmult.n3    xdut.xmult.x3.gb prebias
 *@ hold     pb4   vstore           xdut.xmult.x4.gb prebias
+*@ hold     wa1   xdut.xmult.x1.p  xdut.xmult.x1.a1
+*@ hold     wa2   xdut.xmult.x2.p  xdut.xmult.x2.a1
+*@ hold     wa3   xdut.xmult.x3.p  xdut.xmult.x3.a1
+*@ hold     wa4   xdut.xmult.x4.p  xdut.xmult.x4.a1
 *@ follow   p1    v(xdut.xmult.x1.p)
 *@ follow   p2    v(xdut.xmult.x2.p)
 *@ follow   p3    v(xdut.xmult.x3.p)

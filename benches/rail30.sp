@@ -8,8 +8,9 @@
 
 .param emf  = 0.207
 .param rail = 3.0
-.param pa1 = 0.05  pa2 = 0.05  pa3 = 0.05  pa4 = 0.05
-.param pb1 = 0.05  pb2 = 0.05  pb3 = 0.05  pb4 = 0.05
+.param pa1 = 0.19  pa2 = 0.19  pa3 = 0.19  pa4 = 0.19
+.param pb1 = 0.15  pb2 = 0.15  pb3 = 0.15  pb4 = 0.15
+.param wa1 = -0.45  wa2 = -0.45  wa3 = -0.45  wa4 = -0.45
 .param p1  = 0.375  p2 = 1.125  p3 = 1.875  p4 = 2.625
 .param n1  = 0.75   n2 = 1.5    n3 = 2.25
 
@@ -33,6 +34,8 @@ ctag  vload 0     2p
 .ic v(xdut.xmult.x1.p)={p1} v(xdut.xmult.x2.p)={p2} v(xdut.xmult.x3.p)={p3} v(xdut.xmult.x4.p)={p4}
 .ic v(xdut.xmult.x1.ga)={p1-pa1} v(xdut.xmult.x2.ga)={p2-pa2} v(xdut.xmult.x3.ga)={p3-pa3} v(xdut.xmult.x4.ga)={p4-pa4}
 .ic v(xdut.xmult.x1.gb)={n1-pb1} v(xdut.xmult.x2.gb)={n2-pb2} v(xdut.xmult.x3.gb)={n3-pb3} v(xdut.xmult.x4.gb)={rail-pb4}
+.ic v(xdut.xmult.x1.a1)={p1-wa1} v(xdut.xmult.x2.a1)={p2-wa2} v(xdut.xmult.x3.a1)={p3-wa3} v(xdut.xmult.x4.a1)={p4-wa4}
+.ic v(xdut.xmult.x1.k)={n1} v(xdut.xmult.x2.k)={n2} v(xdut.xmult.x3.k)={n3} v(xdut.xmult.x4.k)={rail}
 
 *@ carrier  rfin  0.6  900meg
 *@ emf      emf   50
@@ -47,6 +50,10 @@ ctag  vload 0     2p
 *@ hold     pb2   xdut.xmult.n2    xdut.xmult.x2.gb prebias
 *@ hold     pb3   xdut.xmult.n3    xdut.xmult.x3.gb prebias
 *@ hold     pb4   vstore           xdut.xmult.x4.gb prebias
+*@ hold     wa1   xdut.xmult.x1.p  xdut.xmult.x1.a1
+*@ hold     wa2   xdut.xmult.x2.p  xdut.xmult.x2.a1
+*@ hold     wa3   xdut.xmult.x3.p  xdut.xmult.x3.a1
+*@ hold     wa4   xdut.xmult.x4.p  xdut.xmult.x4.a1
 *@ follow   p1    v(xdut.xmult.x1.p)
 *@ follow   p2    v(xdut.xmult.x2.p)
 *@ follow   p3    v(xdut.xmult.x3.p)

@@ -33,6 +33,10 @@ cload vload 0 2p
 .ic v(xdut.xmult.x3.ga)={5*v0/8} v(xdut.xmult.x4.ga)={7*v0/8}
 .ic v(xdut.xmult.x1.gb)={v0/4}   v(xdut.xmult.x2.gb)={v0/2}
 .ic v(xdut.xmult.x3.gb)={3*v0/4} v(xdut.xmult.x4.gb)={v0}
+.ic v(xdut.xmult.x1.a1)={v0/8}   v(xdut.xmult.x2.a1)={3*v0/8}
+.ic v(xdut.xmult.x3.a1)={5*v0/8} v(xdut.xmult.x4.a1)={7*v0/8}
+.ic v(xdut.xmult.x1.k)={v0/4}    v(xdut.xmult.x2.k)={v0/2}
+.ic v(xdut.xmult.x3.k)={3*v0/4}  v(xdut.xmult.x4.k)={v0}
 .ic v(vload)=0
 
 *@ carrier  rfin  0.6  900meg

@@ -24,8 +24,8 @@
 #   *@ efficiency NAME MEAN PARAM                  MEAN x PARAM volts over pin power, in %
 #   *@ vth        MODEL W L NG                     |Vth| of a PMOS by a DC run, printed
 #
-# A hold puts a source of PARAM volts, behind 1 MOhm, between its two nodes
-# in the short search runs, and reads that source's branch current. The
+# A hold puts a source of PARAM volts, behind 100 kOhm, between its two
+# nodes in the search runs, and reads that source's branch current. The
 # steady state of the node is where that current changes sign, which is
 # bracketed to 1 mV; the final run has no such source and starts each node
 # at the end of its bracket that the deck names worse. The deck's .ic lines
@@ -57,13 +57,15 @@ from .raw import RawError
 
 SHORT_CYCLES = 240
 SHORT_WINDOW = 100
+# a held gate node settles with about 80 ns behind its hold, 72 cycles
+HOLD_CYCLES = 400
 FINAL_CYCLES = 2000
 FINAL_WINDOW = 200
 STEPS_PER_CYCLE = 50
 LEVEL_RUNS = 4
 LEVEL_TOLERANCE = 0.005
 EMF_STEP = 4.0
-HOLD_OHMS = 1e6
+HOLD_OHMS = 1e5
 SEARCH_ABSTOL = 1e-14
 SEARCH_RUNS = 10
 RESOLUTION = 1e-3
@@ -498,6 +500,15 @@ def _next_emf(history, target, power=None):
 # Balance of the held nodes
 # ---------------------------------------------------------------------------
 
+# limits of the coupled step
+FIT_CONDITION    = 30.0
+SYSTEM_CONDITION = 1e3
+BRACKET_GRID     = 4096
+BRACKET_WIDTH    = 0.9
+BRACKET_PASSES   = 3
+COUPLED_SPAN     = 2e-3
+
+
 class Balance:
     """Points (held volts, net charge current) of one node, and the bracket of its zero.
 
@@ -506,6 +517,11 @@ class Balance:
     therefore has a positive current below it and a negative one above. The
     balance is resolved once its bracket is no wider than the resolution and
     the end that the rows are judged at passes less than the held limit.
+
+    Every run is kept as a reading. A node held together with others of its
+    stage also keeps their held values, and only some of its readings become
+    points, because a reading taken while the neighbours stood elsewhere
+    does not lie on the node's own curve.
     """
 
     def __init__(self, name, worse="low"):
@@ -514,17 +530,39 @@ class Balance:
         self.name = name
         self.worse = worse
         self.points = []
+        self.readings = []
+        self.row = None
 
-    def add(self, volts, current):
+    @property
+    def coupled(self):
+        return any(others for _, _, others in self.readings)
+
+    def add(self, volts, current, others=(), point=True):
         if not (math.isfinite(volts) and math.isfinite(current)):
             raise RailError(f"{self.name}: the held current at {volts:.4g} V is not finite")
-        self.points.append((float(volts), float(current)))
+        self.readings.append((float(volts), float(current), tuple(float(value) for value in others)))
+        if point:
+            self.points.append((float(volts), float(current)))
+
+    def unbound(self):
+        """This node with every reading as a point, for the single-node step of a coupled node."""
+        scratch = Balance(self.name, self.worse)
+        scratch.points = [(volts, current) for volts, current, _ in self.readings]
+        return scratch
+
+    def changes_sign(self):
+        return {math.copysign(1, current) for _, current, _ in self.readings if current} == {-1.0, 1.0}
 
     def bracket(self):
         """Narrowest pair of neighbouring points with a positive current below a negative one, or None."""
         ordered = sorted(self.points)
         pairs = [(low, high) for low, high in zip(ordered, ordered[1:]) if low[1] > 0 and high[1] < 0]
         return min(pairs, key=lambda pair: pair[1][0] - pair[0][0]) if pairs else None
+
+    def inside(self, volts):
+        """Whether volts lies within any pair of points that brackets the zero."""
+        ordered = sorted(self.points)
+        return any(low[0] <= volts <= high[0] for low, high in zip(ordered, ordered[1:]) if low[1] > 0 and high[1] < 0)
 
     def resolved(self, resolution=RESOLUTION):
         found = self.bracket()
@@ -586,8 +624,16 @@ class Balance:
         """The points near the bracket must lie on a restoring line, within one bracket of current.
 
         A sign change inside the noise of the held current is no balance, so
-        a search that stops there fails.
+        a search that stops there fails. A coupled node with a fitted row of
+        its stage's Jacobian is judged on its readings against that row.
         """
+        if self.row is not None:
+            # a coupled search that ran out of runs is judged about its
+            # smallest reading
+            centre = (next(reading for reading in self.readings if reading[0] == self.end()) if self.bracket()
+                      else min(self.readings, key=lambda reading: abs(reading[1])))
+            self._check_row(centre, resolution)
+            return
         middle = (self.end("low") + self.end("high")) / 2
         near = [point for point in self.points if abs(point[0] - middle) <= span]
         if len({point[0] for point in near}) < 3:
@@ -597,6 +643,24 @@ class Balance:
         slope, offset = np.polyfit(volts, amps, 1)
         residuals = amps - (slope * volts + offset)
         scatter = float(np.sqrt(np.mean(residuals ** 2)))
+        self._judge_noise(slope, scatter, resolution)
+
+    def _check_row(self, centre, resolution):
+        own, others = self.row
+        # the span is narrow because the held nodes of other stages, which
+        # the row leaves out, move with the readings as well
+        near = [(volts, current, neighbours) for volts, current, neighbours in self.readings
+                if abs(volts - centre[0]) <= COUPLED_SPAN
+                and all(abs(value - held) <= COUPLED_SPAN for value, held in zip(neighbours, centre[2]))]
+        if len({volts for volts, _, _ in near}) < 3:
+            if own >= 0:
+                self._judge_noise(own, 0.0, resolution)
+            return
+        residuals = np.array([current - own * volts - np.dot(others, neighbours) for volts, current, neighbours in near])
+        scatter = float(np.std(residuals, ddof=1))
+        self._judge_noise(own, scatter, resolution)
+
+    def _judge_noise(self, slope, scatter, resolution):
         if slope >= 0 or scatter > abs(slope) * resolution:
             raise RailError(f"{self.name}: the held current scatters by {scatter * 1e12:.2f} pA about a slope of "
                             f"{slope * 1e9:.3f} nS, more than one {resolution * 1e3:g} mV bracket of current, so the sign "
@@ -606,7 +670,7 @@ class Balance:
     def end(self, worse=None):
         found = self.bracket()
         if found is None:
-            raise RailError(f"{self.name}: no sign change of the held current in {len(self.points)} runs "
+            raise RailError(f"{self.name}: no sign change of the held current in {len(self.readings)} runs "
                             f"({self.describe()}), so the node has no balance here")
         return found[0][0] if (worse or self.worse) == "low" else found[1][0]
 
@@ -617,7 +681,201 @@ class Balance:
         return found[0][1] if (worse or self.worse) == "low" else found[1][1]
 
     def describe(self):
-        return ", ".join(f"{volts * 1e3:.3f} mV: {current * 1e12:+.2f} pA" for volts, current in sorted(self.points))
+        return ", ".join(f"{volts * 1e3:.3f} mV: {current * 1e12:+.2f} pA"
+                         for volts, current in sorted((volts, current) for volts, current, _ in self.readings))
+
+
+def stages(names):
+    """Held names by stage and kind: pa2, pb2 and wa2 are the kinds pa, pb and wa of stage 2."""
+    found = {}
+    for name in names:
+        match = re.fullmatch(r"(.*?)(\d+)", name)
+        stage, kind = (match[2], match[1]) if match else (name, name)
+        found.setdefault(stage, {})[kind] = name
+    return list(found.values())
+
+
+def bracket_offsets(jacobian, worse="low", resolution=RESOLUTION):
+    """Offsets from the zeros of a stage for its worse end and its far end, with their currents, or None.
+
+    At the worse end every node passes the same current on the side that
+    the rows are judged at, at most half the held limit. The far end only
+    needs the other sign, so its offsets are searched on a grid, within the
+    resolution of the worse end, for the largest current that every node
+    passes. The worse current is then lowered towards that far current, so
+    that both ends stand equally clear of the noise.
+    """
+    size = len(jacobian)
+    sign = 1.0 if worse == "low" else -1.0
+    equal = np.linalg.solve(jacobian, sign * np.ones(size))
+    levels = max(2, int(BRACKET_GRID ** (1 / size)))
+    grid = sign * BRACKET_WIDTH * resolution * np.stack(
+        np.meshgrid(*[np.arange(1, levels + 1) / levels] * size, indexing="ij"), -1).reshape(-1, size)
+    swings = -sign * (grid @ jacobian.T)
+    usable = np.all(swings > 0, axis=1)
+    if not np.any(usable):
+        return None
+    grid, swings = grid[usable], swings[usable]
+    level = min(0.5 * HELD_LIMIT, 0.5 * resolution / np.max(np.abs(equal)))
+    for _ in range(BRACKET_PASSES):
+        clear = np.min(swings, axis=1) - level
+        best = int(np.argmax(clear))
+        level = min(level, max(0.5 * clear[best] + 0.5 * level, 0.25 * HELD_LIMIT))
+    offsets = level * equal
+    far = offsets + grid[best]
+    return offsets, far, sign * level * np.ones(size), far @ jacobian.T
+
+
+class Coupling:
+    """Stages of held nodes that share one Jacobian, fitted to the steps between the runs made so far."""
+
+    def __init__(self, names, worse="low", resolution=RESOLUTION):
+        self.stages = [members for members in stages(names) if len(members) > 1]
+        self.worse = worse
+        self.resolution = resolution
+        self.history = []
+        self.bracketed = set()
+
+    def partners(self, name):
+        for members in self.stages:
+            if name in members.values():
+                return [members[kind] for kind in sorted(members) if members[kind] != name]
+        return []
+
+    def record(self, values, currents):
+        self.history.append((dict(values), dict(currents)))
+
+    def jacobian(self, members):
+        """Least-squares Jacobian of every stage with these kinds, or None where the steps do not fix it."""
+        kinds = sorted(members)
+        alike = [stage for stage in self.stages if sorted(stage) == kinds]
+        steps, changes = [], []
+        for (before, was), (after, now) in zip(self.history, self.history[1:]):
+            for stage in alike:
+                names = [stage[kind] for kind in kinds]
+                steps.append([after[name] - before[name] for name in names])
+                changes.append([now[name] - was[name] for name in names])
+        if len(steps) < len(kinds):
+            return None
+        steps, changes = np.array(steps), np.array(changes)
+        singular = np.linalg.svd(steps, compute_uv=False)
+        if singular[-1] <= singular[0] / FIT_CONDITION:
+            return None
+        jacobian = np.linalg.lstsq(steps, changes, rcond=None)[0].T
+        if not np.all(np.isfinite(jacobian)) or np.linalg.cond(jacobian) > SYSTEM_CONDITION:
+            return None
+        return jacobian
+
+    def chain(self, names, base):
+        """Jacobian of all these nodes: the stages' shared one, corrected by the steps between runs.
+
+        The shared Jacobian leaves out the terms between stages, which bias
+        every Newton step. The correction fits the steps so far on top of it,
+        and a step well under the resolution barely counts, because its
+        change of current is mostly noise.
+        """
+        steps = np.array([[after[name] - before[name] for name in names]
+                          for (before, _), (after, _) in zip(self.history, self.history[1:])]).T
+        changes = np.array([[now[name] - was[name] for name in names]
+                            for (_, was), (_, now) in zip(self.history, self.history[1:])]).T
+        gram = steps.T @ steps + self.resolution ** 2 * np.eye(steps.shape[1])
+        jacobian = base + (changes - base @ steps) @ np.linalg.solve(gram, steps.T)
+        return jacobian if np.linalg.cond(jacobian) <= SYSTEM_CONDITION else base
+
+    def zeros(self, names, jacobian):
+        """Zeros of these nodes predicted from the last run."""
+        held, currents = self.history[-1]
+        amps = np.array([currents[name] for name in names])
+        return np.array([held[name] for name in names]) - np.linalg.solve(jacobian, amps)
+
+    def following(self, balances, remaining):
+        """Next held values of the coupled nodes, and the nodes whose next readings become points.
+
+        A stage approaches on Newton steps aimed at the worse current, until
+        a run lands every node near it. That run opens the bracket, and a far
+        run follows, again while an open node has no point on the far side.
+        Worse runs follow until every node is resolved, with the resolved
+        nodes held at their worse ends.
+        """
+        values, points = {}, set()
+        held, currents = self.history[-1]
+        sign = 1.0 if self.worse == "low" else -1.0
+        names, blocks, targets, fixed = [], [], [], []
+        for members in self.stages:
+            stage = [members[kind] for kind in sorted(members)]
+            jacobian = self.jacobian(members) if len(self.history) > 1 else None
+            found = bracket_offsets(jacobian, self.worse, self.resolution) if jacobian is not None else None
+            if found is None:
+                values |= {name: (balances[name] if name in self.bracketed else balances[name].unbound())
+                           .following(self.resolution) for name in stage}
+                points |= set(stage)
+                continue
+            _, _, level, pull = found
+            amps = np.array([currents[name] for name in stage])
+            if stage[0] not in self.bracketed and (np.all(np.abs(amps - level) < HELD_LIMIT) or remaining <= 1):
+                # the last run aimed at the worse current, so its readings
+                # open the bracket
+                for name in stage:
+                    volts, current, _ = balances[name].readings[-1]
+                    balances[name].points = [(volts, current)]
+                self.bracketed |= set(stage)
+            done = [name in self.bracketed and balances[name].resolved(self.resolution) for name in stage]
+            farther = stage[0] in self.bracketed and any(
+                not any(current * sign < 0 for _, current in balances[name].points)
+                for name, resolved in zip(stage, done) if not resolved)
+            names += stage
+            blocks.append(jacobian)
+            targets += list(pull if farther else level)
+            fixed += done
+            if stage[0] in self.bracketed:
+                points |= {name for name, resolved in zip(stage, done) if not resolved}
+        if not names:
+            return values, points
+
+        # The bracket runs move all nodes of a stage together, so each node's
+        # bracket is taken with its neighbours at their own bracket ends, not
+        # at their balance. That is acceptable because the neighbours then sit
+        # within a fraction of a millivolt of their zeros, which moves the
+        # node's current by a few pA, and the solve below accounts for where
+        # they are held.
+        base = np.zeros((len(names), len(names)))
+        corner = 0
+        for block in blocks:
+            base[corner:corner + len(block), corner:corner + len(block)] = block
+            corner += len(block)
+        jacobian = self.chain(names, base)
+        zeros = self.zeros(names, jacobian)
+        fixed, targets = np.array(fixed), np.array(targets)
+        volts = np.array([held[name] for name in names])
+        volts[fixed] = [balances[name].end() for name, resolved in zip(names, fixed) if resolved]
+        free = ~fixed
+        pulled = targets[free] - jacobian[np.ix_(free, fixed)] @ (volts[fixed] - zeros[fixed])
+        volts[free] = zeros[free] + np.linalg.solve(jacobian[np.ix_(free, free)], pulled)
+
+        # every stage's step kept within the hold step
+        corner = 0
+        for block in blocks:
+            part = slice(corner, corner + len(block))
+            corner += len(block)
+            before = np.array([held[name] for name in names[part]])
+            step = volts[part] - before
+            volts[part] = before + step * min(1.0, HOLD_STEP / max(float(np.max(np.abs(step))), 1e-15))
+        values |= dict(zip(names, volts))
+        for name, resolved, far in zip(names, fixed, targets * sign < 0):
+            balance = balances[name]
+            if name not in self.bracketed or resolved or far:
+                continue
+            if balance.bracket() is not None and not balance.inside(values[name]):
+                values[name] = balance.following(self.resolution)
+                continue
+            # a worse end aimed beyond the resolution of the nearest far
+            # point could never close the bracket, so it is drawn in
+            beyond = [volts for volts, current in balance.points if current * sign < 0]
+            if beyond:
+                edge = min(beyond) if sign > 0 else max(beyond)
+                inner, outer = edge - sign * 0.1 * self.resolution, edge - sign * BRACKET_WIDTH * self.resolution
+                values[name] = min(max(values[name], min(inner, outer)), max(inner, outer))
+        return values, points
 
 
 def find_balance(start, measure_currents, first=None, worse="low", runs=SEARCH_RUNS, resolution=RESOLUTION,
@@ -625,29 +883,57 @@ def find_balance(start, measure_currents, first=None, worse="low", runs=SEARCH_R
     """Bracket the zero of each held node's current until it is resolved; returns a Balance for each node.
 
     measure_currents takes the held values and returns the held currents of
-    one run. first holds the currents of a run already made at start.
+    one run. first holds the currents of a run already made at start. Nodes
+    of one stage step together on a shared Jacobian, and every other node
+    steps on its own slope.
     """
     balances = {name: Balance(name, worse) for name in start}
-    values = dict(start)
+    coupling = Coupling(start, worse, resolution)
+    values, points = dict(start), set(start)
+
+    def record(values, currents):
+        coupling.record(values, currents)
+        for name, balance in balances.items():
+            others = [values[other] for other in coupling.partners(name)]
+            balance.add(values[name], currents[name], others, not others or name in points)
+
+    def fit_rows():
+        for members in coupling.stages:
+            jacobian = coupling.jacobian(members)
+            for index, kind in enumerate(sorted(members)):
+                others = [column for column in range(len(members)) if column != index]
+                balances[members[kind]].row = (None if jacobian is None else
+                                               (float(jacobian[index, index]), jacobian[index, others]))
+
     if first is not None:
-        for name in start:
-            balances[name].add(values[name], first[name])
+        record(values, first)
     for attempt in range(runs + 1):
         if first is not None or attempt:
             if all(balance.resolved(resolution) for balance in balances.values()):
+                fit_rows()
                 for balance in balances.values():
                     balance.check_noise(resolution)
                 return balances
             if attempt == runs:
                 break
-            values = {name: balance.following(resolution) for name, balance in balances.items()}
+            chosen = {name: balance.following(resolution) for name, balance in balances.items()
+                      if not coupling.partners(name)}
+            coupled, points = coupling.following(balances, runs - attempt)
+            values = {name: (chosen | coupled)[name] for name in start}
         currents = measure_currents(values)
-        for name in start:
-            balances[name].add(values[name], currents[name])
+        record(values, currents)
         if report:
             report(attempt + 1, values, currents)
+
+    # A coupled node shows a missing sign change and noise on its readings,
+    # which its points from the bracket runs alone do not.
     for balance in balances.values():
-        balance.end()
+        if not (balance.coupled and balance.changes_sign()):
+            balance.end()
+    fit_rows()
+    for balance in balances.values():
+        if balance.row is not None:
+            balance.check_noise(resolution)
     open_ = [f"{balance.name} ({balance.describe()})" for balance in balances.values() if not balance.resolved(resolution)]
     raise RailError(f"the balance is not resolved to {resolution * 1e3:g} mV and {HELD_LIMIT * 1e12:g} pA "
                     f"in {runs} runs: {'; '.join(open_[:3])}")
@@ -692,12 +978,14 @@ def level(deck, folder=None, tag=None, cycles=FINAL_CYCLES, window=FINAL_WINDOW,
             nonlocal run
             counter[0] += 1
             values.update(trial)
-            vectors = simulate(deck, values, SHORT_CYCLES, f"{tag}_hold{counter[0]}", folder, True, steps=steps)
+            vectors = simulate(deck, values, HOLD_CYCLES, f"{tag}_hold{counter[0]}", folder, True, steps=steps)
             run = examine(deck, values, vectors, SHORT_WINDOW, True)
-            values.update(run.means)
-            # the pre-bias loads the carrier, so the EMF follows the amplitude
-            # in proportion while the search runs
-            if abs(measure.level_error(run.amplitude, deck.amplitude)) > LEVEL_TOLERANCE / 4:
+            # Every search run starts the stage nodes from the same presets at
+            # the same EMF, so that a held current depends only on the held
+            # values; moving them between runs scattered a node's current by up
+            # to 150 pA at one held value. The pre-bias loads the carrier, so
+            # the EMF follows the amplitude once it leaves the level tolerance.
+            if abs(measure.level_error(run.amplitude, deck.amplitude)) > LEVEL_TOLERANCE:
                 values[deck.emf] = _next_emf([(values[deck.emf], run.amplitude)], deck.amplitude, 1.0)
             return run.currents
 

@@ -20,7 +20,7 @@ BALANCE_BRACKET = 0.01
 WHOLE_WINDOW = 200
 POST_WAKE_CYCLES = 800
 WAKE_MARGIN = 1.1
-MAX_CYCLES = 6000
+MAX_CYCLES = 10000
 THRESHOLD_DECK = Path(__file__).resolve().parent.parent / "benches" / "pgth.sp"
 
 
@@ -39,15 +39,12 @@ class Preset:
 # not listed starts from the deck's defaults and runs MAX_CYCLES. These
 # follow the multiplier, so they are refreshed whenever the chain changes.
 #
-# At ss_cold the held macro takes current at every rail where the tag load
-# is connected, so the rail has no balance. The carrier is levelled at 1.3 V,
-# below the falling threshold. The rail rises only about 10 mV/us from its
-# 0.7 V preset there, so no bounded run reaches the wake; 3,000 cycles show
-# the slope from which the wake is extrapolated.
+# At ss_cold the rail rises about 0.1 V/us and pg rises near 9.7 us, so that
+# corner runs 10,000 cycles, past the 8 minutes aimed at for a corner.
 PRESETS = {
-    ("tt", 27.0): Preset(rail=1.611, emf=0.1335, wake_us=4.6),
-    ("ss", 0.0):  Preset(rail=1.3,   emf=0.0711, search=False, cycles=3000),
-    ("ff", 70.0): Preset(rail=2.074, emf=0.3071, wake_us=0.9),
+    ("tt", 27.0): Preset(rail=2.109, emf=0.2099, wake_us=6.1),
+    ("ss", 0.0):  Preset(rail=1.633, emf=0.4132, wake_us=9.8),
+    ("ff", 70.0): Preset(rail=2.394, emf=0.3669, wake_us=0.75),
 }
 
 

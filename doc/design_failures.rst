@@ -221,6 +221,23 @@ chain's input is almost all susceptance. That numerical loss is now taken
 off, and the two runs agree within 0.9 % (runs/pin_steps.txt).
 
 
+2.11 Coupled holds that the search could not resolve
+----------------------------------------------------
+
+With the ladder each stage has three held nodes (pa, pb and the rung wa)
+that pull on each other as hard as on themselves, so stepping each node on
+its own slope never settled (rail04 at tt, ten runs). The search now fits
+one Jacobian for the three kinds, shared by the four identical stages, and
+steps each stage by Newton steps before it brackets each node. On synthetic
+chains it resolves about two thirds of three-kind cases within ten runs,
+against none before. In the chain a node held at one value still passed
+-7 to -153 pA in different runs, because the stage nodes started from the
+last run's averages and the EMF was re-levelled after every run, so the
+held current was not a function of the held values alone. Both now stay
+fixed during the search, unless the amplitude leaves the 0.5 % tolerance.
+The search runs also last 400 cycles behind 100 kOhm instead of 240 behind
+1 MOhm, because the held node settled with about 0.7 us behind 1 MOhm.
+
 3. Clamp
 ========
 
@@ -418,6 +435,25 @@ about 0.2 uA a network at ff_hot, which the chain cannot give. The
 following attempt needs an element that does not scale with the
 threshold: a resistor, a capacitor sized for the charge per cycle, or a
 device type with a different threshold.
+
+4.10 Ladder ending at the stage's top (kept)
+--------------------------------------------
+
+The third attempt keeps the ladder of 4.8 but lets the rung a1 out to the
+stage's top hi, through the bypassed 2.2 MOhm resistor, instead of to lo,
+and drops the swing clamp of ga (runs/prebias_ladder.txt, section 5). The
+charge of M1's limiter then flows from p to hi, forwards across M2, and
+that of M2's limiter from hi back to hi, so at 3.0 V and 600 mV one stage
+delivers +20 nA to +1.1 uA at tt with its networks fitted, where the exit
+to lo sank 0.45 uA. The price is the rung's level: a1 can only sit as far
+below p as p's peak rises above hi, about 0.04 V at 200 mV, so the one-stage
+balance at 200 mV falls to about 0.175 / 0.16 V at tt (0.21 / 0.22 V with
+the exit to lo). The macro now wakes at every corner in whole: pg rises at
+6.36 us at tt and 0.75 us at ff_hot, and the rail at ss_cold climbs about
+0.1 V/us towards the rising threshold, where the first circuit's sank
+current. Not fixed: the twelve holds of rail04 are coupled through the
+chain's stage nodes, and the bracketing search has not yet resolved them
+(2.11), so rail_current has no figure; under 4.9 ss_cold stays short.
 
 5. Leakage and dropout
 ======================

@@ -186,6 +186,75 @@ def test_balance_lost_in_noise_in_two_runs_fails():
         rail.find_balance({"pa1": 0.2}, _noisy(0.01e-9, {"pa1": 0.21}, 20e-12, 5), runs=6)
 
 
+STAGE = 1e-9 * np.array([[-30.0,  12.0, -18.0],
+                         [ -8.0, -15.0,  10.0],
+                         [ 20.0, -25.0, -40.0]])
+
+
+def _coupled_chain(seed, noise=2e-12, flat=None):
+    """Four like stages of pa, pb and wa, a tenth coupled between stages, with presets 5 to 30 mV off.
+
+    flat, if given, is the index of a node whose current never changes sign.
+    """
+    generator = np.random.default_rng(seed)
+    names = [f"{kind}{stage}" for stage in range(1, 5) for kind in ("pa", "pb", "wa")]
+    diagonal = np.abs(np.tile(np.diag(STAGE), 4))
+    between = generator.uniform(-0.1, 0.1, (12, 12)) * diagonal[:, None] * np.kron(1 - np.eye(4), np.ones((3, 3)))
+    conductance = np.kron(np.eye(4), STAGE) + between
+    balance = generator.uniform(0.05, 0.25, 12)
+    start = balance + generator.uniform(5e-3, 30e-3, 12) * generator.choice([-1.0, 1.0], 12)
+
+    def currents(values):
+        error = np.array([values[name] for name in names]) - balance
+        amps = conductance @ error - 2e-6 * error ** 3 + noise * generator.standard_normal(12)
+        if flat is not None:
+            amps[flat] = 40e-12 + 1e-9 * abs(error[flat])
+        return dict(zip(names, amps))
+    return dict(zip(names, start)), dict(zip(names, balance)), currents
+
+
+def test_holds_grouped_by_stage():
+    assert rail.stages(["pa2", "pb2", "wa2", "pa1", "vtune"]) == [{"pa": "pa2", "pb": "pb2", "wa": "wa2"},
+                                                                 {"pa": "pa1"}, {"vtune": "vtune"}]
+
+
+@pytest.mark.parametrize("worse", ["low", "high"])
+def test_coupled_chain_resolves_near_its_balance(worse):
+    start, balance, currents = _coupled_chain(1)
+    calls = []
+    found = rail.find_balance(start, lambda values: calls.append(1) or currents(values), worse=worse)
+    assert len(calls) <= 8
+    for name, volts in balance.items():
+        assert found[name].resolved()
+        assert abs(found[name].end() - volts) < 1e-3
+        assert abs(found[name].end_current()) < rail.HELD_LIMIT
+
+
+def test_coupled_chain_defeats_the_single_node_step():
+    """Names without digits make every hold a group of its own, which steps on its own slope."""
+    start, _, currents = _coupled_chain(1)
+    plain = {name: name[:-1] + "abcd"[int(name[-1]) - 1] for name in start}
+    numbered = {value: key for key, value in plain.items()}
+
+    def measure(values):
+        found = currents({numbered[name]: volts for name, volts in values.items()})
+        return {plain[name]: amps for name, amps in found.items()}
+    with pytest.raises(rail.RailError):
+        rail.find_balance({plain[name]: volts for name, volts in start.items()}, measure, runs=rail.SEARCH_RUNS)
+
+
+def test_coupled_chain_without_balance_fails():
+    start, _, currents = _coupled_chain(1, flat=4)
+    with pytest.raises(rail.RailError, match="pb2: no sign change"):
+        rail.find_balance(start, currents)
+
+
+def test_coupled_chain_lost_in_noise_fails():
+    start, _, currents = _coupled_chain(1, noise=30e-12)
+    with pytest.raises(rail.RailError, match="inside the noise"):
+        rail.find_balance(start, currents)
+
+
 # ---------------------------------------------------------------------------
 # Runs that lost their start
 # ---------------------------------------------------------------------------

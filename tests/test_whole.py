@@ -96,7 +96,8 @@ def test_second_run_never_passes_the_bound():
     time, vstore, pg = charging(None, 2.0, slope=0.01e6)
     assert whole.needs_longer(time, vstore, [], FREQUENCY, 1.55) is None
     # one just inside it gets a run of the bound
-    time, vstore, pg = charging(None, 2.0, slope=0.85 / 5.5e-6)
+    wake = 0.95 * (whole.MAX_CYCLES - whole.POST_WAKE_CYCLES) / FREQUENCY
+    time, vstore, pg = charging(None, 2.0, slope=0.85 / wake)
     assert whole.needs_longer(time, vstore, [], FREQUENCY, 1.55) == whole.MAX_CYCLES
 
 

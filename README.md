@@ -44,15 +44,19 @@ once.
 Each of the eight rectifiers is an LV PMOS (128u/0.2u) in its own n-well,
 with the well tied to its cathode, and each stage is pumped through a 2.4 pF
 MIM capacitor. A rectifier's gate is held below its cathode by a 0.6 pF MIM
-capacitor, which a diode-connected PMOS charges through a 2 MOhm poly
-resistor on the negative half cycles of the stage's own pumping node. The
-capacitor returns to the rectifier's own cathode, so the pre-bias does not
-grow with the height of the stage. A short-channel bleeder and a peak
-limiter hold the pre-bias at large swing. This network is the first
-circuit's. Its balance at 200 mV cannot be resolved (see section 4), and a
-charge-pump network that was tried in its place reached about 0.28 V
-unloaded at ss_cold against the 0.35 V asked, so it was not kept
-(`runs/prebias_source.txt`, `runs/prebias_network.txt`).
+capacitor. The charge is pumped by a ladder of diode-connected LV PMOS in
+each stage: at the peaks of the pumping node M1's gate is emptied into M2's
+gate, at the troughs M2's gate is emptied into a rung that rides on the
+pumping node, and at the next peaks the rung is emptied into the stage's
+top through a bypassed 2.2 MOhm poly resistor. Two small diode-connected
+devices of the rectifier's own type (0.15u/1u) set the balance, about
+0.18 V at 200 mV and a 0.4 V rail, and a clamp opens M2's gate once the
+stage voltage is large. Because the ladder ends at the stage's top, the
+charge of both limiters flows forwards across M2 or stays within the stage,
+and no network takes current backwards across a rectifier at a 3.0 V rail.
+The schematic is typed out by `xschem/stage.py`. The first circuit's
+half-wave network and two other pre-bias sources are recorded in the design
+failure notes (`runs/prebias_source.txt`, `runs/prebias_ladder.txt`).
 
 The clamp is a stack of three diode-connected HV NMOS (1.6u/0.7u). The
 power-good detector compares a PMOS diode against a sink of long NMOS
@@ -71,8 +75,11 @@ nor Magic's extraction of this PDK contains that junction.
 The held-rail benches (rail04, rail30, rail10, prebias, dropout) are
 command benches driven by `cherect/rail.py`. The pin amplitude is levelled
 to 0.5 % by secant steps on the source EMF. Each pre-bias capacitor is then
-held behind 1 MOhm in short runs with abstol lowered to 10 fA, and the
-balance is the bracketed zero of the hold's branch current: the bracket
+held behind 100 kOhm in runs of 600 cycles (the held node settles within
+about 80 ns) with abstol lowered to 10 fA, and the balance is the bracketed
+zero of the hold's branch current. The three held nodes of a stage pull on
+each other, so the search steps them together on a Jacobian fitted from
+the runs so far and shared by the four identical stages. The bracket
 must be no wider than 1 mV, the end that is worse for the bench's rows must
 pass less than 10 pA, and a search with no sign change fails. The final run
 of 2,000 carrier cycles starts each pre-bias at that end and averages over
@@ -154,7 +161,7 @@ off. SIGNOFF OPEN means that everything that failed is listed in
 
 | Path       | Contents |
 |------------|----------|
-| `xschem/`  | Leaf schematics: stage, stage_diode, clamp, pgdet (typed out by `pgdet.py`, `make schematics`), loadsw |
+| `xschem/`  | Leaf schematics: stage and pgdet (typed out by `stage.py` and `pgdet.py`, `make schematics`), stage_diode, clamp, loadsw |
 | `spice/`   | Hand-written levels above them: mult, mult_diode, cherect |
 | `benches/` | One ngspice deck per bench, and the shared RF source |
 | `cherect/` | Measurement code, the levelled-run driver, bench scripts, demo, presets and crossings |
