@@ -375,6 +375,10 @@ would be reached after roughly 100 us, some 90,000 carrier cycles, far
 beyond any run that CI can afford, so the ss_cold run is bounded at 3,000
 cycles and prints the extrapolated wake. The function, one_wake and
 hold_margin rows stay open at ss_cold on the multiplier's current.
+Fixed by the ladder stage (4.10): at ss_cold the held macro now delivers
+into a 1.633 V rail with the tag on, and whole wakes at 9.74 us with
+1.542 V on the tag and 0.032 V of hold margin (signoff sim, schematic).
+The run needs 10,000 cycles there.
 
 4.7 Charge-pump pre-bias short at ss_cold
 -----------------------------------------
@@ -386,7 +390,7 @@ step loses about 0.09 V. At the 0.3 nA balance current that the limiters
 carry, each diode needs about 0.17 V of forward peak, more than the swing
 allows, so in the chain the pump node sat at lo and the pre-bias fell to
 about 0.1 V (runs/prebias_network.txt), below the first circuit's. The
-variant is not kept, and the first circuit's stage stays in the sources.
+variant is not kept, and the first circuit's stage stayed in the sources until 4.10.
 Not fixed: the balance current, the unloaded level and the 600 mV bound
 were not met together with LV MOS diodes at 200 mV in this attempt.
 
@@ -450,10 +454,13 @@ below p as p's peak rises above hi, about 0.04 V at 200 mV, so the one-stage
 balance at 200 mV falls to about 0.175 / 0.16 V at tt (0.21 / 0.22 V with
 the exit to lo). The macro now wakes at every corner in whole: pg rises at
 6.36 us at tt and 0.75 us at ff_hot, and the rail at ss_cold climbs about
-0.1 V/us towards the rising threshold, where the first circuit's sank
-current. Not fixed: the twelve holds of rail04 are coupled through the
-chain's stage nodes, and the bracketing search has not yet resolved them
-(2.11), so rail_current has no figure; under 4.9 ss_cold stays short.
+0.1 V/us, so that pg rises at 9.74 us (4.6). Not fixed: the twelve holds
+of rail04 are coupled through the chain's stage nodes, and the bracketing
+search has not yet resolved them (2.11), so rail_current has no figure;
+under 4.9 ss_cold stays short. In the chain, a node held alone near its
+one-stage balance still drew more charge the higher it was held at tt and
+ss_cold (pa2 at tt +7 pA at 180.8 mV and +756 pA at 193.7 mV), so the
+chain's balance there lies away from the one-stage estimate.
 
 5. Leakage and dropout
 ======================
@@ -468,6 +475,9 @@ disagreement with the product. At 1.8 V, 70 C and ff the macro drew
 leak, schematic, before the pull-down change of 1.9). The multiplier figure
 is far above the 38 nA that the budget took, because the pre-bias networks
 leave the gates below their cathodes after the rail ramps.
+With the ladder stage (4.10) and the gated pull-down the macro draws
+140.0 nA there: multiplier 37.1 nA, clamp 102.5 nA, pull-down under 1 pA
+(leak, CI run of f91d785). The clamp is now the largest part.
 
 5.2 Pre-bias search and held-current check at 600 mV
 ----------------------------------------------------

@@ -157,7 +157,7 @@ budgets. Status says what covers each finding in the project now.
        limits its own current.
      - One-stage source run at ss_cold (runs/prebias_source.txt), rail04 at
        every corner with each bracket printed, attempts in the design
-       failure notes. Open: a charge-pump variant reached about 0.28 V unloaded at ss_cold and about 0.1 V in the chain (design failure note 4.7), and a two-step ladder about 0.255 V unloaded, 1.21 uA at tt and 0.133 uA at ss_cold in the chain from presets next to its one-stage balance, while sinking 0.4 to 0.5 uA a stage at 3.0 V (runs/prebias_ladder.txt, note 4.8). The first network stays; two attempts under the revised rule are recorded, and the row stays pending. Note 4.9 gives the analysis: a network of the rectifier's own device type in subthreshold scales with its threshold and gives nearly the same pre-bias at every corner.
+       failure notes. Open: three attempts under the revised rule are recorded (design failure notes 4.7, 4.8 and 4.10; runs/prebias_source.txt, runs/prebias_ladder.txt). The kept stage pumps each gate through a two-step ladder that ends at the stage's top, with limiters of the rectifier's own type; it reaches about 0.255 V unloaded at ss_cold, and its one-stage balance at 200 mV lies near 0.175 / 0.16 V at tt. Note 4.9 gives the analysis: a network of the rectifier's own device type in subthreshold gives nearly the same pre-bias at every corner. rail04's coupled search does not resolve yet (note 2.11), so the row stays pending.
    * - R13
      - At ss_cold with the rail at 0.4 or 0.7 V the operating point fell
        back to a transient start and every .ic was ignored, so rail04 and
@@ -186,7 +186,7 @@ budgets. Status says what covers each finding in the project now.
      - blocks rail_current, mult_delivers_30, clamp_open
      - A limiter that senses the pre-bias and a self-limiting charge path.
      - rail04 balance at every corner, rail30 mult_na, the clamp_open
-       fault. Open: the first network stays, and mult_delivers_30 and the clamp_open fault stay pending.
+       fault. Built: the ladder ends at the stage's top, so the limiter currents flow forwards across M2, and one stage delivers at 3.0 V and 600 mV at every corner (runs/prebias_ladder.txt, section 5). Open: rail30's search does not resolve yet, so mult_delivers_30 and the clamp_open fault stay pending.
    * - R16
      - The pd pull-down drew 1.00 uA at 1.8 V against 20 nA written beside
        it, and the clamp drew 1.96 uA at 2.13 V at ff_hot.
@@ -227,7 +227,7 @@ budgets. Status says what covers each finding in the project now.
      - blocks rail_current at ss_cold
      - A source that reaches at least 0.35 V at ss_cold with its limiter
        removed, shown on one stage first.
-     - runs/prebias_source.txt and runs/prebias_ladder.txt. Open: 0.28 and 0.255 V against 0.35 V (pending).
+     - runs/prebias_source.txt and runs/prebias_ladder.txt. Open: 0.28 and 0.255 V against 0.35 V (pending, with the analysis of design failure note 4.9).
    * - R21
      - A limiter that senses the pre-bias only gives more pre-bias at
        larger swing, so a flat 0.2 V cap at 600 mV also caps 200 mV.
@@ -249,7 +249,7 @@ budgets. Status says what covers each finding in the project now.
        and a held current below 10 pA at the final preset in place of the
        drift check.
      - rail04 and rail30 print held_pa and fail at 10 pA; runs/presets.txt.
-       Built in the bench: held_pa fails at 10 pA, and pytest covers the search at 10 and 300 nS. The designed limiter current is not in the circuit yet (see R12). Under the scaling of note 4.9, 0.3 nA at ss_cold means about 0.2 uA a network at ff_hot; and behind 1 MOhm the 240-cycle search runs read about 60% of the settled held current (listed, hold_settling).
+       Built in the bench: held_pa fails at 10 pA, and pytest covers the search at 10 and 300 nS. The designed limiter current is not in the circuit yet (see R12). Under the scaling of note 4.9, 0.3 nA at ss_cold means about 0.2 uA a network at ff_hot. Behind 1 MOhm the 240-cycle search runs read about 60% of the settled held current, so the holds are now 100 kOhm in 400-cycle runs (design failure note 2.11).
    * - R23
      - rail30 built the macro from its blocks, so a broken clamp pin in the
        product went unseen.

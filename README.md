@@ -101,16 +101,14 @@ efficiency from it.
 
 ## 4.1 Results
 
-The figures below come from `.ci/run` in a clean clone of commit c03db59
+The figures below come from `.ci/run` in a clean clone of commit f91d785
 with an empty HOME (schematic at every corner: tt at 27 C; ss_cold, ss with
 slow passives at 0 C; ff_hot, ff with fast passives at 70 C). No figure
 comes from an extracted layout or from the model, since neither exists yet.
-That run ended SIGNOFF FAIL only on the charge bench at ss_cold, whose
-operating point fell back; its deck now carries .nodeset values, and the
-bench meets both of its rows at every corner in `signoff sim` runs of the
-commit that follows. The held-rail benches give no figure, because the
-first circuit's pre-bias network has no balance that the bracketing search
-resolves (design failure notes 2.9, 4.7 and 5.2).
+That run ended SIGNOFF OPEN. The held-rail benches give no figure, because
+the coupled search over the ladder's twelve holds does not resolve in ten
+runs (design failure notes 2.11 and 4.10); one stage of the ladder and
+scratch chain runs are in `runs/prebias_ladder.txt`.
 
 | Row | Limit | Worst | Corner | Status |
 |-----|-------|-------|--------|--------|
@@ -123,19 +121,23 @@ resolves (design failure notes 2.9, 4.7 and 5.2).
 | startup_no_early_wake, wake.early_v (V) | at most 0.1 | 0.013 | ss_cold | met |
 | idle_current, idle.i_na (nA) | at most 200 | 197.3 | tt | met |
 | model_agreement (%) | at most 15 | | | not built |
-| function_typical, whole.vload_v (V) | 1.0 to 3.0 | 1.401 | tt | met |
-| function, whole.vload_v (V) | 1.0 to 3.0 | 0.0002 | ss_cold | missed at ss_cold (bounded run, no wake) |
-| powerdown_leakage, stretch (nA) | at most 20 | 581.5 | ff_hot, 70 C | missed |
+| function_typical, whole.vload_v (V) | 1.0 to 3.0 | 1.406 | tt | met |
+| function, whole.vload_v (V) | 1.0 to 3.0 | 1.406 (greatest 1.556) | tt | met |
+| one_wake, whole.pg_edges | exactly 1 | 1 | every corner | met |
+| hold_margin, whole.hold_margin_v (V) | at least 0 | 0.032 | ss_cold | met |
+| powerdown_leakage, stretch (nA) | at most 20 | 140.0 | ff_hot, 70 C | missed |
+| rail_current_1v, stretch (uA) | at least 1 | | | no balance |
 | pg_fall, pgth.vfall_v (V) | at least 0.9 | 0.947 | ff_hot | met |
 | pg_fall_mismatch (V) | at least 0.9 | 0.924 | ff_hot | met |
 | low_rail_off_04, low_rail_off_07 (nA) | at most 100 | 0.33, 0.34 | ff_hot | met |
-| one_wake, whole.pg_edges | exactly 1 | 0 | ss_cold | missed at ss_cold |
 
 Every unmet row, every part not built yet and each listed miss is in
-`signoff/pending`, which CI prints. The whole of `.ci/run` took about 28
-minutes on 8 cores in that run (the spec check 19 minutes, the two fault
-reruns 6 minutes), above the 25 minutes aimed at. whole took 8.4 minutes at
-tt and 3.0 minutes at ff_hot in `signoff sim` runs.
+`signoff/pending`, which CI prints. The whole of `.ci/run` took 33.4
+minutes on 8 cores in that run (the spec check 25.3 minutes, the two fault
+reruns 8.0 minutes), above the 25 minutes aimed at. Each held-rail bench
+makes ten 400-cycle search runs before it fails, and whole took about 16
+minutes at ss_cold, where pg rises only after 9.7 us, in a `signoff sim`
+run beside other runs.
 
 ## 5. Use
 
