@@ -30,8 +30,9 @@
 # bracketed to 1 mV; the final run has no such source and starts each node
 # at the end of its bracket that the deck names worse. The deck's .ic lines
 # must therefore set the held nodes from PARAM. A follow PARAM takes the
-# window average of its EXPRESSION after each run, so each run starts where
-# the last one ended. Holds marked prebias give prebias_max_v. Expressions
+# window average of its EXPRESSION after each levelling and final run, so
+# that run starts where the last one ended; the search runs all start from
+# the same follow values. Holds marked prebias give prebias_max_v. Expressions
 # are sums of saved vectors with optional factors, for example
 # v(x1.p)-v(x1.ga) or 1e9*i(vclamp)+1e9*i(vmult). CHERECT_PRESET_SHIFT moves
 # every pre-bias preset by that many volts, so that make presets can show
@@ -745,16 +746,22 @@ class Coupling:
     def record(self, values, currents):
         self.history.append((dict(values), dict(currents)))
 
+    def differences(self, names):
+        """Steps of the held values of these nodes between successive runs, and the changes of their currents."""
+        pairs = list(zip(self.history, self.history[1:]))
+        steps = [[after[name] - before[name] for name in names] for (before, _), (after, _) in pairs]
+        changes = [[now[name] - was[name] for name in names] for (_, was), (_, now) in pairs]
+        return steps, changes
+
     def jacobian(self, members):
         """Least-squares Jacobian of every stage with these kinds, or None where the steps do not fix it."""
         kinds = sorted(members)
         alike = [stage for stage in self.stages if sorted(stage) == kinds]
         steps, changes = [], []
-        for (before, was), (after, now) in zip(self.history, self.history[1:]):
-            for stage in alike:
-                names = [stage[kind] for kind in kinds]
-                steps.append([after[name] - before[name] for name in names])
-                changes.append([now[name] - was[name] for name in names])
+        for stage in alike:
+            stepped, changed = self.differences([stage[kind] for kind in kinds])
+            steps += stepped
+            changes += changed
         if len(steps) < len(kinds):
             return None
         steps, changes = np.array(steps), np.array(changes)
@@ -774,10 +781,7 @@ class Coupling:
         and a step well under the resolution barely counts, because its
         change of current is mostly noise.
         """
-        steps = np.array([[after[name] - before[name] for name in names]
-                          for (before, _), (after, _) in zip(self.history, self.history[1:])]).T
-        changes = np.array([[now[name] - was[name] for name in names]
-                            for (_, was), (_, now) in zip(self.history, self.history[1:])]).T
+        steps, changes = (np.array(rows).T for rows in self.differences(names))
         gram = steps.T @ steps + self.resolution ** 2 * np.eye(steps.shape[1])
         jacobian = base + (changes - base @ steps) @ np.linalg.solve(gram, steps.T)
         return jacobian if np.linalg.cond(jacobian) <= SYSTEM_CONDITION else base

@@ -29,8 +29,6 @@ class Preset:
     rail: float
     emf: float
     wake_us: float = None
-    search: bool = True
-    cycles: int = None
 
 
 # Balance rail and EMF found by the search at each corner, and the wake time
@@ -95,8 +93,6 @@ def preset(deck, header_text):
 
 def run_cycles(start, frequency):
     """Main-run length: the expected wake with a margin, then the settling and window after it."""
-    if start.cycles is not None:
-        return min(MAX_CYCLES, start.cycles)
     if start.wake_us is None:
         return MAX_CYCLES
     wake = math.ceil(start.wake_us * 1e-6 * frequency * WAKE_MARGIN)
@@ -190,7 +186,7 @@ def steady_state(deck, folder, start):
     """
     rail_volts, emf = start.rail, start.emf
     history, power = [], None
-    for attempt in range(BALANCE_RUNS if start.search else 1):
+    for attempt in range(BALANCE_RUNS):
         emf, amplitude, current, power = level_held(deck, rail_volts, emf, f"whole_balance{attempt + 1}", folder, power)
         history.append((rail_volts, current))
         if abs(current) <= BALANCE_CURRENT:
