@@ -48,6 +48,13 @@ vrail vstore 0 {rail}
 *@ hold     wa2   xmult.x2.p  xmult.x2.a1
 *@ hold     wa3   xmult.x3.p  xmult.x3.a1
 *@ hold     wa4   xmult.x4.p  xmult.x4.a1
+*@ stage    p1    xmult.x1.p
+*@ stage    p2    xmult.x2.p
+*@ stage    p3    xmult.x3.p
+*@ stage    p4    xmult.x4.p
+*@ stage    n1    xmult.n1
+*@ stage    n2    xmult.n2
+*@ stage    n3    xmult.n3
 *@ follow   p1    v(xmult.x1.p)
 *@ follow   p2    v(xmult.x2.p)
 *@ follow   p3    v(xmult.x3.p)

@@ -7,6 +7,7 @@
 .include ../build/xschem/clamp.spice
 .include ../build/xschem/pgdet.spice
 .include ../build/xschem/loadsw.spice
+.include ../spice/mult.spice
 .include ../spice/cherect.spice
 .include rfsource.spice
 

@@ -4,8 +4,16 @@
 * ---------------------------------------------------------------------------
 
 .include ../build/xschem/stage.spice
-.include ../spice/mult.spice
 .include rfsource.spice
+
+* The gain is stated on the schematic, so this chain is built from the
+* schematic stage here rather than taken from the drawn multiplier.
+.subckt chain rfin vout vss
+x1 rfin vss n1   vss stage
+x2 rfin n1  n2   vss stage
+x3 rfin n2  n3   vss stage
+x4 rfin n3  vout vss stage
+.ends chain
 
 .param emf  = 13m
 .param rail = 0.4
@@ -16,8 +24,8 @@
 .param n1  = 0.1    n2 = 0.2    n3 = 0.3
 
 * source, chain and held rail
-xsrc  rfin 0    rfsource emf={emf}
-xdut  rfin vout 0 mult
+xsrc  rfin 0    rfsource emf={emf} cin=775f
+xdut  rfin vout 0 chain
 vrail vout 0    {rail}
 
 * steady state of the stages, the pumping nodes and the pre-bias
@@ -43,6 +51,13 @@ vrail vout 0    {rail}
 *@ hold     wa2   xdut.x2.p        xdut.x2.a1
 *@ hold     wa3   xdut.x3.p        xdut.x3.a1
 *@ hold     wa4   xdut.x4.p        xdut.x4.a1
+*@ stage    p1    xdut.x1.p
+*@ stage    p2    xdut.x2.p
+*@ stage    p3    xdut.x3.p
+*@ stage    p4    xdut.x4.p
+*@ stage    n1    xdut.n1
+*@ stage    n2    xdut.n2
+*@ stage    n3    xdut.n3
 *@ follow   p1    v(xdut.x1.p)
 *@ follow   p2    v(xdut.x2.p)
 *@ follow   p3    v(xdut.x3.p)

@@ -13,7 +13,7 @@
 .param n1   = 0.1    n2 = 0.2    n3 = 0.3
 
 * source, chain and held rail
-xsrc  rfsrc 0    rfsource emf={emf}
+xsrc  rfsrc 0    rfsource emf={emf} cin=775f
 vpin  rfsrc rfin 0
 xdut  rfin vout 0 mult_diode
 vrail vout 0    {rail}

@@ -3,6 +3,7 @@
 * rail04.sp               held 0.4 V rail at 200 mV amplitude
 * ---------------------------------------------------------------------------
 
+.include ../spice/mult.spice
 .include ../spice/cherect.spice
 .include rfsource.spice
 
@@ -40,15 +41,18 @@ ctag  vload 0     2p
 *@ emf      emf   50
 *@ pin      vpin
 *@ worse    low
-*@ preset   tt      emf=0.100355 pa1=0.17955 pa2=0.17988 pa3=0.17951 pa4=0.17511
-*@ preset   tt      pb1=0.15990 pb2=0.15782 pb3=0.15809 pb4=0.16189
-*@ preset   tt      wa1=0.04252 wa2=0.04502 wa3=0.04491 wa4=0.02504
-*@ preset   ss_cold emf=0.163031 pa1=0.18080 pa2=0.17340 pa3=0.17266 pa4=0.18285
-*@ preset   ss_cold pb1=0.16285 pb2=0.15715 pb3=0.15655 pb4=0.16077
-*@ preset   ss_cold wa1=0.04031 wa2=0.04709 wa3=0.04114 wa4=0.03715
-*@ preset   ff_hot  emf=0.140042 pa1=0.15250 pa2=0.15190 pa3=0.15421 pa4=0.15941
-*@ preset   ff_hot  pb1=0.13460 pb2=0.12767 pb3=0.13518 pb4=0.15453
-*@ preset   ff_hot  wa1=0.03228 wa2=0.03922 wa3=0.03147 wa4=0.00849
+* tt and ff_hot start at the balances that core04 bracketed on the drawn
+* core, ss_cold at its unresolved search's best point; the search then
+* brackets this deck's own balance
+*@ preset   tt      pa1=0.15745 pa2=0.157451 pa3=0.159659 pa4=0.164429 pb1=0.137784 pb2=0.130268 pb3=0.137884
+*@ preset   tt      pb4=0.157371 wa1=0.0354324 wa2=0.0431585 wa3=0.0351329 wa4=0.0111145 p1=0.073357 p2=0.162592
+*@ preset   tt      p3=0.235083 p4=0.32787 n1=0.111129 n2=0.189406 n3=0.273801 emf=0.018404
+*@ preset   ss_cold pa1=0.16053 pa2=0.15744 pa3=0.1587 pa4=0.16597 pb1=0.15076 pb2=0.14181 pb3=0.14602
+*@ preset   ss_cold pb4=0.14984 wa1=0.04678 wa2=0.053 wa3=0.04106 wa4=0.01195 p1=0.07282 p2=0.16591
+*@ preset   ss_cold p3=0.2406 p4=0.33599 n1=0.11662 n2=0.19729 n3=0.28196 emf=0.04713
+*@ preset   ff_hot  pa1=0.136151 pa2=0.13542 pa3=0.138253 pa4=0.145393 pb1=0.122674 pb2=0.115809 pb3=0.123846
+*@ preset   ff_hot  pb4=0.145159 wa1=0.0255014 wa2=0.0319275 wa3=0.0244129 wa4=0.00224473 p1=0.0706436 p2=0.159378
+*@ preset   ff_hot  p3=0.232849 p4=0.326258 n1=0.111278 n2=0.190498 n3=0.275166 emf=0.0612844
 *@ efficiency eff_pct iout_ua rail
 *@ vth      sg13_lv_pmos 128u 0.2u 16
 *@ hold     pa1   xdut.xmult.x1.p  xdut.xmult.x1.ga prebias
@@ -63,6 +67,13 @@ ctag  vload 0     2p
 *@ hold     wa2   xdut.xmult.x2.p  xdut.xmult.x2.a1
 *@ hold     wa3   xdut.xmult.x3.p  xdut.xmult.x3.a1
 *@ hold     wa4   xdut.xmult.x4.p  xdut.xmult.x4.a1
+*@ stage    p1    xdut.xmult.x1.p
+*@ stage    p2    xdut.xmult.x2.p
+*@ stage    p3    xdut.xmult.x3.p
+*@ stage    p4    xdut.xmult.x4.p
+*@ stage    n1    xdut.xmult.n1
+*@ stage    n2    xdut.xmult.n2
+*@ stage    n3    xdut.xmult.n3
 *@ follow   p1    v(xdut.xmult.x1.p)
 *@ follow   p2    v(xdut.xmult.x2.p)
 *@ follow   p3    v(xdut.xmult.x3.p)

@@ -3,6 +3,7 @@
 * rail10.sp               held 1.0 V rail at 400 mV amplitude
 * ---------------------------------------------------------------------------
 
+.include ../spice/mult.spice
 .include ../spice/cherect.spice
 .include rfsource.spice
 
@@ -53,6 +54,13 @@ ctag  vload 0     2p
 *@ hold     wa2   xdut.xmult.x2.p  xdut.xmult.x2.a1
 *@ hold     wa3   xdut.xmult.x3.p  xdut.xmult.x3.a1
 *@ hold     wa4   xdut.xmult.x4.p  xdut.xmult.x4.a1
+*@ stage    p1    xdut.xmult.x1.p
+*@ stage    p2    xdut.xmult.x2.p
+*@ stage    p3    xdut.xmult.x3.p
+*@ stage    p4    xdut.xmult.x4.p
+*@ stage    n1    xdut.xmult.n1
+*@ stage    n2    xdut.xmult.n2
+*@ stage    n3    xdut.xmult.n3
 *@ follow   p1    v(xdut.xmult.x1.p)
 *@ follow   p2    v(xdut.xmult.x2.p)
 *@ follow   p3    v(xdut.xmult.x3.p)

@@ -3,6 +3,7 @@
 * rail30.sp               clamp against multiplier at a held 3.0 V rail
 * ---------------------------------------------------------------------------
 
+.include ../spice/mult.spice
 .include ../spice/cherect.spice
 .include rfsource.spice
 
@@ -41,6 +42,13 @@ ctag  vload 0     2p
 *@ emf      emf   50
 *@ pin      vpin
 *@ worse    high
+* start of the search: the end of free runs of 9,000 cycles at 600 mV
+*@ preset   tt      pa1=0.186753 pa2=0.183485 pa3=0.182083 pa4=0.182563 pb1=0.129213 pb2=0.114689 pb3=0.126776
+*@ preset   tt      pb4=0.131004 wa1=-0.3682 wa2=-0.366633 wa3=-0.377325 wa4=-0.481948 p1=0.425951 p2=1.14998
+*@ preset   tt      p3=1.8494 p4=2.57264 n1=0.790914 n2=1.5125 n3=2.21867 emf=0.0754302
+*@ preset   ss_cold pa1=0.19008 pa2=0.186507 pa3=0.185788 pa4=0.186123 pb1=0.0881395 pb2=0.0642829 pb3=0.0733962
+*@ preset   ss_cold pb4=0.0839773 wa1=-0.32487 wa2=-0.372812 wa3=-0.379338 wa4=-0.453362 p1=0.429056 p2=1.12914
+*@ preset   ss_cold p3=1.85372 p4=2.59276 n1=0.75923 n2=1.49831 n3=2.22367 emf=0.0440282
 *@ vth      sg13_lv_pmos 128u 0.2u 16
 *@ hold     pa1   xdut.xmult.x1.p  xdut.xmult.x1.ga prebias
 *@ hold     pa2   xdut.xmult.x2.p  xdut.xmult.x2.ga prebias
@@ -54,6 +62,13 @@ ctag  vload 0     2p
 *@ hold     wa2   xdut.xmult.x2.p  xdut.xmult.x2.a1
 *@ hold     wa3   xdut.xmult.x3.p  xdut.xmult.x3.a1
 *@ hold     wa4   xdut.xmult.x4.p  xdut.xmult.x4.a1
+*@ stage    p1    xdut.xmult.x1.p
+*@ stage    p2    xdut.xmult.x2.p
+*@ stage    p3    xdut.xmult.x3.p
+*@ stage    p4    xdut.xmult.x4.p
+*@ stage    n1    xdut.xmult.n1
+*@ stage    n2    xdut.xmult.n2
+*@ stage    n3    xdut.xmult.n3
 *@ follow   p1    v(xdut.xmult.x1.p)
 *@ follow   p2    v(xdut.xmult.x2.p)
 *@ follow   p3    v(xdut.xmult.x3.p)

@@ -10,12 +10,13 @@
 *   series C  1 / (w Q Rs)                      = 117.9 fF
 *   shunt  L  1 / (w (Q / Rp + Cin w))          with Cin at typical
 *
-* cin is the input capacitance of the pre-biased chain at 200 mV into 0.4 V,
-* tt, schematic: 775 fF (and about 52 kOhm) from the fundamental current
-* into rfin of the four-stage chain driven by a 200 mV sine, its pre-bias
-* held at the balance.
+* cin is the input capacitance of the drawn chain at 200 mV into 0.4 V, tt,
+* extracted: 1058 fF (and about 35 kOhm), from the fundamentals of the
+* voltage and current at rfin in a held run of core04 at the schematic's tt
+* balance. The benches of the schematic chain (prebias) pass the 775 fF
+* found earlier for that chain.
 
-.subckt rfsource rfin vss emf=10m freq=900meg cin=775f
+.subckt rfsource rfin vss emf=10m freq=900meg cin=1058f
 .param rs     = 50
 .param rp     = 45k
 .param q      = 'sqrt(rp / rs - 1)'
@@ -30,7 +31,7 @@ lmatch rfin  vss  {lmatch}
 
 * The same source with its carrier stopped at a zero crossing at time stop,
 * the source impedance and match left in place.
-.subckt rfburst rfin vss emf=10m freq=900meg cin=775f stop=1u
+.subckt rfburst rfin vss emf=10m freq=900meg cin=1058f stop=1u
 .param rs     = 50
 .param rp     = 45k
 .param q      = 'sqrt(rp / rs - 1)'

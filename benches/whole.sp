@@ -1,4 +1,4 @@
-* whole: whole macro at 600 mV from a 0.7 V rail into the tag load
+* whole: whole macro at 600 mV from a preset rail into the tag load
 * ---------------------------------------------------------------------------
 * whole.sp                whole macro start-up and wake
 * ---------------------------------------------------------------------------
@@ -7,12 +7,14 @@
 .include ../build/xschem/clamp.spice
 .include ../build/xschem/pgdet.spice
 .include ../build/xschem/loadsw.spice
+.include ../spice/mult.spice
 .include ../spice/cherect.spice
 .include rfsource.spice
 .include lowrail.spice
 
 .param emf  = 56m
 .param v0   = 0.7
+* (the driver starts v0 0.25 V under the corner's rising threshold)
 .param vend = 2.1
 .param lowrail = {v0}
 
@@ -25,7 +27,7 @@ rpd   pd 0 10k
 rload vload 0 1meg
 cload vload 0 2p
 
-* rail and stages at 0.7 V, pumping nodes mid-stage, pre-bias empty
+* rail and stages at v0, pumping nodes mid-stage, pre-bias empty
 .ic v(vstore)={v0} v(xdut.xmult.n1)={v0/4} v(xdut.xmult.n2)={v0/2} v(xdut.xmult.n3)={3*v0/4}
 .ic v(xdut.xmult.x1.p)={v0/8}   v(xdut.xmult.x2.p)={3*v0/8}
 .ic v(xdut.xmult.x3.p)={5*v0/8} v(xdut.xmult.x4.p)={7*v0/8}

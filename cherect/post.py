@@ -17,6 +17,8 @@ BENCHES = {
     "idle": "cherect.detector:idle",
     "charge": "cherect.detector:charge",
     "leak": "cherect.leak:leak",
+    "powerdown": "cherect.powerdown:powerdown",
+    "pgnoise": "cherect.noise:pgnoise",
 }
 
 
@@ -35,7 +37,7 @@ def main(argv=None):
             raise RailError(f"{log}: no simulator log to check")
         check_log(log.read_text(), log)
         getattr(importlib.import_module(module), function)(folder / f"{name}.raw")
-    except (MeasureError, RawError, RailError) as error:
+    except (MeasureError, RawError, RailError, OSError) as error:
         print(f"{name}: {error}", file=sys.stderr)
         return 1
     return 0

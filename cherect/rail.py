@@ -16,6 +16,7 @@
 #   *@ emf        PARAM RESISTANCE                 source EMF and resistance
 #   *@ pin        SOURCE                           0 V ammeter into the carrier node
 #   *@ hold       PARAM NODE NODE [prebias]        balance found in the search runs
+#   *@ stage      PARAM NODE                       stage node held in the search runs
 #   *@ worse      low | high                       bracket end that the rows are judged at
 #   *@ preset     CORNER PARAM=VALUE ...           start values at one corner
 #   *@ follow     PARAM EXPRESSION                 set from the last run
@@ -24,15 +25,19 @@
 #   *@ efficiency NAME MEAN PARAM                  MEAN x PARAM volts over pin power, in %
 #   *@ vth        MODEL W L NG                     |Vth| of a PMOS by a DC run, printed
 #
-# A hold puts a source of PARAM volts, behind 100 kOhm, between its two
+# A hold puts a source of PARAM volts, behind 25 kOhm, between its two
 # nodes in the search runs, and reads that source's branch current. The
 # steady state of the node is where that current changes sign, which is
 # bracketed to 1 mV; the final run has no such source and starts each node
-# at the end of its bracket that the deck names worse. The deck's .ic lines
+# at the end of its bracket that the deck names worse. A stage hold puts
+# NODE at PARAM volts to ground, behind 10 kOhm and a 100 uH choke, so that
+# the chain's pumping and stage nodes, which settle over hundreds of cycles
+# when let go, settle in each short search run; its balance is found with
+# the others, to STAGE_LIMIT, and is not bracketed. The deck's .ic lines
 # must therefore set the held nodes from PARAM. A follow PARAM takes the
 # window average of its EXPRESSION after each levelling and final run, so
-# that run starts where the last one ended; the search runs all start from
-# the same follow values. Holds marked prebias give prebias_max_v. Expressions
+# that run starts where the last one ended; a held stage node keeps its
+# held value. Holds marked prebias give prebias_max_v. Expressions
 # are sums of saved vectors with optional factors, for example
 # v(x1.p)-v(x1.ga) or 1e9*i(vclamp)+1e9*i(vmult). CHERECT_PRESET_SHIFT moves
 # every pre-bias preset by that many volts, so that make presets can show
@@ -58,21 +63,33 @@ from .raw import RawError
 
 SHORT_CYCLES = 240
 SHORT_WINDOW = 100
-# a held gate node settles with about 80 ns behind its hold, 72 cycles
-HOLD_CYCLES = 400
+# with its stage nodes held too, a chain's held currents settle to about
+# 1 pA within 200 cycles (runs/held_settling.txt)
+HOLD_CYCLES = 300
 FINAL_CYCLES = 2000
 FINAL_WINDOW = 200
 STEPS_PER_CYCLE = 50
 LEVEL_RUNS = 4
 LEVEL_TOLERANCE = 0.005
+# a held search starts within this level error, else its EMF is scaled first
+START_LEVEL = 0.03
+START_RUNS = 6
 EMF_STEP = 4.0
-HOLD_OHMS = 1e5
+HOLD_OHMS = 25e3
+STAGE_OHMS = 10e3
+STAGE_HENRIES = 100e-6
+SEARCH_WORKERS = 4
 SEARCH_ABSTOL = 1e-14
-SEARCH_RUNS = 10
+# the truncation error may then never cut a step below the cap (see simulate)
+SEARCH_TRTOL = 100
+SEARCH_RUNS = 8
 RESOLUTION = 1e-3
 HOLD_STEP = 0.05
 HELD_LIMIT = 10e-12
+# largest change of a held pre-bias current between the last two windows of a start run
+SETTLE_LIMIT = 100 * HELD_LIMIT
 FINAL_RUNS = 3
+FREE_RUNS = 2
 START_TOLERANCE = 2e-3
 
 ERRORS = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|"
@@ -105,6 +122,7 @@ class Hold:
     plus: str
     minus: str
     prebias: bool = False
+    stage: bool = False
 
     @property
     def source(self):
@@ -112,7 +130,18 @@ class Hold:
 
     @property
     def expression(self):
-        return f"v({self.plus})-v({self.minus})"
+        return f"v({self.minus})" if self.stage else f"v({self.plus})-v({self.minus})"
+
+    def lines(self):
+        """The hold's source and resistor in a search run; a stage hold also has a choke."""
+        if self.stage:
+            # to ground, through a choke far above the node's impedance at the
+            # carrier, so that a pumping node keeps its swing
+            return [f"{self.source} {self.source}_n 0 {{{self.param}}}",
+                    f"r{self.source[1:]} {self.source}_n {self.source}_m {STAGE_OHMS:g}",
+                    f"l{self.source[1:]} {self.source}_m {self.minus} {STAGE_HENRIES:g}"]
+        return [f"{self.source} {self.plus} {self.source}_n {{{self.param}}}",
+                f"r{self.source[1:]} {self.source}_n {self.minus} {HOLD_OHMS:g}"]
 
 
 @dataclass
@@ -145,11 +174,41 @@ def number(text):
     return float(match[1]) * scale.get(match[2], 1.0)
 
 
+def subcircuits(path):
+    """Names of the subcircuits that a netlist file defines, and the node names that they use."""
+    names, nodes = set(), set()
+    for line in Path(path).read_text().lower().splitlines():
+        words = line.split()
+        if words and words[0] == ".subckt" and len(words) > 1:
+            names.add(words[1])
+        elif words and not words[0].startswith((".", "*", "+")):
+            nodes.update(word for word in words[1:] if "=" not in word)
+    return names, nodes
+
+
+def cell_netlist():
+    """Cells and node names of the configuration's cell netlist, or empty sets outside a signoff run."""
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if not netlist or not Path(netlist).is_file():
+        return set(), set()
+    return subcircuits(netlist)
+
+
+def flatten(text, nodes):
+    """Inner paths such as xdut.xmult.x1.p written as x1_p, where a drawn cell's flat netlist names them so."""
+    def join(match):
+        flat = f"{match[1]}_{match[2]}"
+        return f".{flat}" if flat.lower() in nodes else match[0]
+    return re.sub(r"\.(x\w+)\.(\w+)\b(?!\.)", join, text)
+
+
 def read_deck(path):
     path = Path(path)
     if not path.is_file():
         raise RailError(f"{path}: no such deck")
     text = path.read_text()
+    cells, nodes = cell_netlist()
+    text = flatten(text, nodes)
     deck = Deck(path=path, lines=[], defaults={})
     folder = path.resolve().parent
     for line in text.splitlines():
@@ -166,6 +225,10 @@ def read_deck(path):
                 continue
             if not os.path.isabs(target):
                 target = str(folder / target)
+            # the configuration's netlist supplies a drawn cell in place of
+            # the deck's schematic copy
+            if cells and Path(target).is_file() and subcircuits(target)[0] and subcircuits(target)[0] <= cells:
+                continue
             line = f".include {target}"
         if lower.startswith(".param"):
             for name, value in re.findall(r"(\w+)\s*=\s*([^\s{}']+)", line[6:]):
@@ -201,6 +264,8 @@ def _directive(deck, words, line):
             deck.pin = words[1].lower()
         elif kind == "hold":
             deck.holds.append(Hold(words[1].lower(), words[2].lower(), words[3].lower(), "prebias" in [w.lower() for w in words[4:]]))
+        elif kind == "stage":
+            deck.holds.append(Hold(words[1].lower(), "0", words[2].lower(), stage=True))
         elif kind == "worse":
             deck.worse = words[1].lower()
         elif kind == "preset":
@@ -394,13 +459,17 @@ def simulate(deck, values, cycles, name, folder=None, held=False, tmax=None, ste
     body = [f"* {deck.path.name} run {name}", f".include {header.resolve()}", f".include {netlist.resolve()}"]
     body += deck.lines
     if held:
-        # Each hold feeds its node through a resistor that is far above the
-        # node's impedance at the carrier, so the held node keeps the same
-        # swing as when it is let go, and only its average is held.
+        # Each pre-bias hold feeds its node through a resistor beside the
+        # node's coupling capacitor, far above its impedance at the carrier,
+        # so the held node keeps the same swing as when it is let go, and
+        # only its average is held.
         for hold in deck.holds:
-            body += [f"{hold.source} {hold.plus} {hold.source}_n {{{hold.param}}}",
-                     f"r{hold.source[1:]} {hold.source}_n {hold.minus} {HOLD_OHMS:g}"]
-        body.append(f".option abstol={SEARCH_ABSTOL:g}")
+            body += hold.lines()
+        # Every step must sit at the cap, so that all search runs share one
+        # time grid. At the default trtol the error estimate now and then
+        # shortens a step, which moves the grid's phase against the carrier
+        # and every held current by up to 10 pA (runs/held_settling.txt).
+        body.append(f".option abstol={SEARCH_ABSTOL:g} trtol={SEARCH_TRTOL:g}")
     body.append(".param " + " ".join(f"{key}={value:.9g}" for key, value in values.items()))
     # ngspice forgets one of several twice-defined parameters unless more follow
     body.append(".param " + " ".join(f"rail_spare{index}=0" for index in range(20)))
@@ -416,7 +485,19 @@ def simulate(deck, values, cycles, name, folder=None, held=False, tmax=None, ste
     if "time" not in vectors:
         raise RailError(f"{output}: no transient in the raw file")
     check_start(deck, deck.defaults | values, vectors)
+    if held:
+        check_grid(raw.vector(vectors, "time"), float(f"{tmax or step:.6g}"), 2 * period, output.name)
     return vectors
+
+
+def check_grid(time, cap, settled, source):
+    """Fail a search run whose steps left the cap after its start, since its held currents then carry a grid error."""
+    steps = np.diff(time)
+    late = np.nonzero((time[:-1] >= settled) & (steps < cap * (1 - 1e-6)) & (time[1:] < time[-1] * (1 - 1e-9)))[0]
+    if late.size:
+        raise RailError(f"{source}: the time step fell to {steps[late[0]] / cap:.3f} of its cap at "
+                        f"{time[late[0]] * 1e9:.3f} ns ({late.size} short steps), which moves the held currents by "
+                        "up to 10 pA")
 
 
 @dataclass
@@ -450,6 +531,22 @@ def examine(deck, values, vectors, window, held=False):
 # ---------------------------------------------------------------------------
 # Levelling
 # ---------------------------------------------------------------------------
+
+def unsettled(deck, run):
+    """The held pre-bias or rung current that moves most between the two windows that end a run, and by how much."""
+    time = raw.vector(run.vectors, "time")
+    width = run.end - run.start
+    worst, change = None, 0.0
+    for hold in deck.holds:
+        if hold.stage:
+            continue
+        current = evaluate(run.vectors, f"i({hold.source})")
+        before = measure.cycle_mean(time, current, deck.frequency, run.start - width, run.start)
+        moved = abs(run.currents[hold.param] - before)
+        if moved >= change:
+            worst, change = hold.param, moved
+    return worst, change
+
 
 def _secant(history, target):
     """Next value from (value, result) pairs, aiming the result at target."""
@@ -501,446 +598,366 @@ def _next_emf(history, target, power=None):
 # Balance of the held nodes
 # ---------------------------------------------------------------------------
 
-# limits of the coupled step
-FIT_CONDITION    = 30.0
-SYSTEM_CONDITION = 1e3
-BRACKET_GRID     = 4096
-BRACKET_WIDTH    = 0.9
-BRACKET_PASSES   = 3
-COUPLED_SPAN     = 2e-3
+# The held nodes are found together by Newton steps on a Jacobian measured
+# by stepping groups of holds in runs side by side. A current of stage k
+# (a name ending in k) moves only with the holds of stages k - 1 to k + 1,
+# so holds of one kind whose stages lie three apart are stepped in one run.
+PROBE_STEP    = 2e-3      # step of a pre-bias hold in a Jacobian run
+STAGE_STEP    = 0.5e-3    # step of a stage hold in a Jacobian run
+STAGE_LIMIT   = 1e-9      # largest current of a stage hold at the final preset
+STAGE_FIRST   = 10e-9     # stage current above which the stage holds step alone
+BRACKET_READY = 10e-12    # largest pre-bias current at which the brackets begin
+LM_START      = 1e-3      # damping of the first step (Levenberg-Marquardt)
+BAND          = 1         # stages on either side whose holds move a current
+BRACKET_WIDTH = 0.9       # widest bracket, as a share of the resolution
+BROYDEN_STEP  = 2e-3      # smallest pre-bias step that updates the Jacobian
+REPROBE       = 10e-3     # pre-bias step from the last Jacobian runs that calls for new ones
+SYSTEM_CONDITION = 1e6
 
 
 class Balance:
-    """Points (held volts, net charge current) of one node, and the bracket of its zero.
+    """The bracket of one held node: its held value and current in its worse run and in its far run.
 
     A positive current means that the network pulls charge out of the minus
     node, so that the held voltage would grow if let go. A stable balance
     therefore has a positive current below it and a negative one above. The
-    balance is resolved once its bracket is no wider than the resolution and
-    the end that the rows are judged at passes less than the held limit.
-
-    Every run is kept as a reading. A node held together with others of its
-    stage also keeps their held values, and only some of its readings become
-    points, because a reading taken while the neighbours stood elsewhere
-    does not lie on the node's own curve.
+    two bracket runs of a node step it to either side of its zero, with
+    every other hold at its zero; in the run at the end that the rows are judged at it
+    passes a small current of that end's sign, in the other one the other
+    sign, and the two held values lie within the resolution. held is its
+    current in the run with every node at its worse end, the final preset.
+    A stage node is held only so that the chain settles within a short run;
+    its two ends are its value at the final preset, with its current under
+    STAGE_LIMIT.
     """
 
-    def __init__(self, name, worse="low"):
+    def __init__(self, name, worse="low", stage=False):
         if worse not in ("low", "high"):
             raise RailError(f"{name}: the worse end is low or high, not {worse!r}")
-        self.name = name
-        self.worse = worse
-        self.points = []
+        self.name, self.worse, self.stage = name, worse, stage
         self.readings = []
-        self.row = None
+        self.ends = {}
+        self.held = None
 
-    @property
-    def coupled(self):
-        return any(others for _, _, others in self.readings)
-
-    def add(self, volts, current, others=(), point=True):
+    def add(self, volts, current):
         if not (math.isfinite(volts) and math.isfinite(current)):
             raise RailError(f"{self.name}: the held current at {volts:.4g} V is not finite")
-        self.readings.append((float(volts), float(current), tuple(float(value) for value in others)))
-        if point:
-            self.points.append((float(volts), float(current)))
+        self.readings.append((float(volts), float(current)))
 
-    def unbound(self):
-        """This node with every reading as a point, for the single-node step of a coupled node."""
-        scratch = Balance(self.name, self.worse)
-        scratch.points = [(volts, current) for volts, current, _ in self.readings]
-        return scratch
-
-    def changes_sign(self):
-        return {math.copysign(1, current) for _, current, _ in self.readings if current} == {-1.0, 1.0}
-
-    def bracket(self):
-        """Narrowest pair of neighbouring points with a positive current below a negative one, or None."""
-        ordered = sorted(self.points)
-        pairs = [(low, high) for low, high in zip(ordered, ordered[1:]) if low[1] > 0 and high[1] < 0]
-        return min(pairs, key=lambda pair: pair[1][0] - pair[0][0]) if pairs else None
-
-    def inside(self, volts):
-        """Whether volts lies within any pair of points that brackets the zero."""
-        ordered = sorted(self.points)
-        return any(low[0] <= volts <= high[0] for low, high in zip(ordered, ordered[1:]) if low[1] > 0 and high[1] < 0)
+    def close(self, worse_point, far_point):
+        """Keep the two bracket runs' readings as the ends, the worse one under the deck's worse name."""
+        other = "high" if self.worse == "low" else "low"
+        self.ends = {self.worse: worse_point, other: far_point}
 
     def resolved(self, resolution=RESOLUTION):
-        found = self.bracket()
-        return (found is not None and found[1][0] - found[0][0] <= resolution * (1 + 1e-9)
-                and abs(self.end_current()) < HELD_LIMIT)
-
-    def slope(self):
-        """Conductance fitted over the points, or None where the fit gives no restoring slope."""
-        volts = np.array([point[0] for point in self.points])
-        amps = np.array([point[1] for point in self.points])
-        if len(volts) > 1 and np.ptp(volts) > 0:
-            fitted = float(np.polyfit(volts, amps, 1)[0])
-            if fitted < 0:
-                return fitted
-        return None
-
-    def following(self, resolution=RESOLUTION):
-        """Next held value: towards a bracket first, then inside it until it is resolved."""
-        found = self.bracket()
-        if found is None:
-            positive = [point for point in self.points if point[1] > 0]
-            negative = [point for point in self.points if point[1] < 0]
-            if positive and not negative:
-                volts, current = max(positive)
-            elif negative and not positive:
-                volts, current = min(negative)
-            else:
-                # currents of both signs but no stable pair: step out of the
-                # highest point that still pulls up
-                volts, current = max(positive)
-            # The first step probes the slope by just under the resolution,
-            # so that a good preset ends in two runs; later steps follow the
-            # slope fitted so far, past the predicted zero.
-            slope = self.slope()
-            distance = abs(current / slope) if slope else 0.0
-            step = 0.95 * resolution if distance < 0.8 * resolution else min(HOLD_STEP, 1.25 * distance + resolution / 2)
-            return volts + math.copysign(step, current)
-        (low, low_current), (high, high_current) = found
-        width = high - low
-        zero = low + low_current * width / (low_current - high_current)
-        if width <= resolution * (1 + 1e-9):
-            # narrow enough, but the worse end still passes too much: probe
-            # just beyond the zero on that side
-            conductance = (low_current - high_current) / width
-            offset = min(0.4 * HELD_LIMIT / conductance, width / 2)
-            return zero - offset if self.worse == "low" else zero + offset
-        if width > 4 * resolution:
-            # a wide bracket is cut at least an eighth from either end, so
-            # that an end which interpolation never moves still closes in
-            return min(max(zero, low + width / 8), high - width / 8)
-        near = 0.9 * resolution
-        if zero - low <= near:
-            return low + near
-        if high - zero <= near:
-            return high - near
-        return zero - near / 2
-
-    def check_noise(self, resolution=RESOLUTION, span=5e-3):
-        """The points near the bracket must lie on a restoring line, within one bracket of current.
-
-        A sign change inside the noise of the held current is no balance, so
-        a search that stops there fails. A coupled node with a fitted row of
-        its stage's Jacobian is judged on its readings against that row.
-        """
-        if self.row is not None:
-            # a coupled search that ran out of runs is judged about its
-            # smallest reading
-            centre = (next(reading for reading in self.readings if reading[0] == self.end()) if self.bracket()
-                      else min(self.readings, key=lambda reading: abs(reading[1])))
-            self._check_row(centre, resolution)
-            return
-        middle = (self.end("low") + self.end("high")) / 2
-        near = [point for point in self.points if abs(point[0] - middle) <= span]
-        if len({point[0] for point in near}) < 3:
-            return
-        volts = np.array([point[0] for point in near])
-        amps = np.array([point[1] for point in near])
-        slope, offset = np.polyfit(volts, amps, 1)
-        residuals = amps - (slope * volts + offset)
-        scatter = float(np.sqrt(np.mean(residuals ** 2)))
-        self._judge_noise(slope, scatter, resolution)
-
-    def _check_row(self, centre, resolution):
-        own, others = self.row
-        # the span is narrow because the held nodes of other stages, which
-        # the row leaves out, move with the readings as well
-        near = [(volts, current, neighbours) for volts, current, neighbours in self.readings
-                if abs(volts - centre[0]) <= COUPLED_SPAN
-                and all(abs(value - held) <= COUPLED_SPAN for value, held in zip(neighbours, centre[2]))]
-        if len({volts for volts, _, _ in near}) < 3:
-            if own >= 0:
-                self._judge_noise(own, 0.0, resolution)
-            return
-        residuals = np.array([current - own * volts - np.dot(others, neighbours) for volts, current, neighbours in near])
-        scatter = float(np.std(residuals, ddof=1))
-        self._judge_noise(own, scatter, resolution)
-
-    def _judge_noise(self, slope, scatter, resolution):
-        if slope >= 0 or scatter > abs(slope) * resolution:
-            raise RailError(f"{self.name}: the held current scatters by {scatter * 1e12:.2f} pA about a slope of "
-                            f"{slope * 1e9:.3f} nS, more than one {resolution * 1e3:g} mV bracket of current, so the sign "
-                            f"change lies inside the noise "
-                            f"({self.describe()})")
+        if len(self.ends) != 2:
+            return False
+        (low, low_current), (high, high_current) = self.ends["low"], self.ends["high"]
+        if self.stage:
+            return abs(low_current) < STAGE_LIMIT and abs(high_current) < STAGE_LIMIT
+        return (low < high and high - low <= resolution * (1 + 1e-9) and low_current > 0 > high_current
+                and abs(self.end_current()) < HELD_LIMIT and self.held is not None and abs(self.held) < HELD_LIMIT)
 
     def end(self, worse=None):
-        found = self.bracket()
-        if found is None:
-            raise RailError(f"{self.name}: no sign change of the held current in {len(self.readings)} runs "
+        if not self.ends:
+            raise RailError(f"{self.name}: no bracket of the held current in {len(self.readings)} runs "
                             f"({self.describe()}), so the node has no balance here")
-        return found[0][0] if (worse or self.worse) == "low" else found[1][0]
+        return self.ends[worse or self.worse][0]
 
     def end_current(self, worse=None):
-        found = self.bracket()
-        if found is None:
-            raise RailError(f"{self.name}: no sign change of the held current, so no end current")
-        return found[0][1] if (worse or self.worse) == "low" else found[1][1]
+        if not self.ends:
+            raise RailError(f"{self.name}: no bracket of the held current, so no end current")
+        return self.ends[worse or self.worse][1]
 
     def describe(self):
-        return ", ".join(f"{volts * 1e3:.3f} mV: {current * 1e12:+.2f} pA"
-                         for volts, current in sorted((volts, current) for volts, current, _ in self.readings))
+        return ", ".join(f"{volts * 1e3:.3f} mV: {current * 1e12:+.2f} pA" for volts, current in sorted(self.readings))
 
 
-def stages(names):
-    """Held names by stage and kind: pa2, pb2 and wa2 are the kinds pa, pb and wa of stage 2."""
-    found = {}
+def stage_of(name):
+    """Stage number of a held name (pa2, n3), or None for a name without one."""
+    match = re.fullmatch(r"(.*?)(\d+)", name)
+    return (match[1], int(match[2])) if match else (name, None)
+
+
+def probe_groups(names):
+    """Holds stepped together in one Jacobian run: one kind, stages 2 x BAND + 1 apart."""
+    groups = {}
     for name in names:
-        match = re.fullmatch(r"(.*?)(\d+)", name)
-        stage, kind = (match[2], match[1]) if match else (name, name)
-        found.setdefault(stage, {})[kind] = name
-    return list(found.values())
+        kind, index = stage_of(name)
+        key = (kind, None if index is None else index % (2 * BAND + 1), name if index is None else "")
+        groups.setdefault(key, []).append(name)
+    return list(groups.values())
 
 
-def bracket_offsets(jacobian, worse="low", resolution=RESOLUTION):
-    """Offsets from the zeros of a stage for its worse end and its far end, with their currents, or None.
+def _reaches(source, current):
+    """Whether the hold source may move the current of the held name current."""
+    (_, one), (_, other) = stage_of(source), stage_of(current)
+    return one is None or other is None or abs(one - other) <= BAND
 
-    At the worse end every node passes the same current on the side that
-    the rows are judged at, at most half the held limit. The far end only
-    needs the other sign, so its offsets are searched on a grid, within the
-    resolution of the worse end, for the largest current that every node
-    passes. The worse current is then lowered towards that far current, so
-    that both ends stand equally clear of the noise.
+
+def probed_jacobian(names, base, probes, carrier=None):
+    """Jacobian from a base run and runs that each stepped one group of holds.
+
+    probes holds (steps, currents): the held values that the run moved, by
+    how much, and the currents of that run. carrier, if given, names the
+    unknown whose residual is the carrier's level error. Every hold loads
+    the carrier that all stages share, and every held current follows the
+    carrier's amplitude, so a step of one stage moves the currents of all.
+    That path is taken out of each run's changes, through the carrier probe,
+    before the rest is given to the holds within BAND stages, and is then
+    added back to every row as one term.
     """
-    size = len(jacobian)
-    sign = 1.0 if worse == "low" else -1.0
-    equal = np.linalg.solve(jacobian, sign * np.ones(size))
-    levels = max(2, int(BRACKET_GRID ** (1 / size)))
-    grid = sign * BRACKET_WIDTH * resolution * np.stack(
-        np.meshgrid(*[np.arange(1, levels + 1) / levels] * size, indexing="ij"), -1).reshape(-1, size)
-    swings = -sign * (grid @ jacobian.T)
-    usable = np.all(swings > 0, axis=1)
-    if not np.any(usable):
-        return None
-    grid, swings = grid[usable], swings[usable]
-    level = min(0.5 * HELD_LIMIT, 0.5 * resolution / np.max(np.abs(equal)))
-    for _ in range(BRACKET_PASSES):
-        clear = np.min(swings, axis=1) - level
-        best = int(np.argmax(clear))
-        level = min(level, max(0.5 * clear[best] + 0.5 * level, 0.25 * HELD_LIMIT))
-    offsets = level * equal
-    far = offsets + grid[best]
-    return offsets, far, sign * level * np.ones(size), far @ jacobian.T
+    index = {name: position for position, name in enumerate(names)}
+    jacobian = np.zeros((len(names), len(names)))
+    follow = np.zeros(len(names))
+    if carrier is not None:
+        # each current's change per unit of the carrier's residual, from
+        # the run that stepped the carrier alone
+        steps, currents = next(probe for probe in probes if list(probe[0]) == [carrier])
+        level = currents[carrier] - base[carrier]
+        if level == 0:
+            raise RailError(f"the carrier's level does not move with {carrier}")
+        follow = np.array([(currents[name] - base[name]) / level for name in names])
+        follow[index[carrier]] = 0.0
+    for steps, currents in probes:
+        level = currents[carrier] - base[carrier] if carrier is not None else 0.0
+        for current in names:
+            sources = [name for name in steps if _reaches(name, current)]
+            if len(sources) > 1 and stage_of(current)[1] is not None:
+                raise RailError(f"the held current of {current} moves with {', '.join(sources)}, "
+                                "which one Jacobian run steps together")
+            change = currents[current] - base[current]
+            if carrier is not None and current != carrier and carrier not in steps:
+                change -= follow[index[current]] * level
+            # A current of no stage, such as the carrier's level, moves with
+            # every stage; like holds of several stages share its change.
+            for source in sources:
+                jacobian[index[current], index[source]] = change / steps[source] / len(sources)
+    if carrier is not None:
+        # the carrier's path, added back to every row but the carrier's own
+        others = [position for position, name in enumerate(names) if name != carrier]
+        row = jacobian[index[carrier]].copy()
+        row[index[carrier]] = 0.0
+        jacobian[others] += np.outer(follow[others], row)
+    return jacobian
 
 
-class Coupling:
-    """Stages of held nodes that share one Jacobian, fitted to the steps between the runs made so far."""
-
-    def __init__(self, names, worse="low", resolution=RESOLUTION):
-        self.stages = [members for members in stages(names) if len(members) > 1]
-        self.worse = worse
-        self.resolution = resolution
-        self.history = []
-        self.bracketed = set()
-
-    def partners(self, name):
-        for members in self.stages:
-            if name in members.values():
-                return [members[kind] for kind in sorted(members) if members[kind] != name]
-        return []
-
-    def record(self, values, currents):
-        self.history.append((dict(values), dict(currents)))
-
-    def differences(self, names):
-        """Steps of the held values of these nodes between successive runs, and the changes of their currents."""
-        pairs = list(zip(self.history, self.history[1:]))
-        steps = [[after[name] - before[name] for name in names] for (before, _), (after, _) in pairs]
-        changes = [[now[name] - was[name] for name in names] for (_, was), (_, now) in pairs]
-        return steps, changes
-
-    def jacobian(self, members):
-        """Least-squares Jacobian of every stage with these kinds, or None where the steps do not fix it."""
-        kinds = sorted(members)
-        alike = [stage for stage in self.stages if sorted(stage) == kinds]
-        steps, changes = [], []
-        for stage in alike:
-            stepped, changed = self.differences([stage[kind] for kind in kinds])
-            steps += stepped
-            changes += changed
-        if len(steps) < len(kinds):
-            return None
-        steps, changes = np.array(steps), np.array(changes)
-        singular = np.linalg.svd(steps, compute_uv=False)
-        if singular[-1] <= singular[0] / FIT_CONDITION:
-            return None
-        jacobian = np.linalg.lstsq(steps, changes, rcond=None)[0].T
-        if not np.all(np.isfinite(jacobian)) or np.linalg.cond(jacobian) > SYSTEM_CONDITION:
-            return None
-        return jacobian
-
-    def chain(self, names, base):
-        """Jacobian of all these nodes: the stages' shared one, corrected by the steps between runs.
-
-        The shared Jacobian leaves out the terms between stages, which bias
-        every Newton step. The correction fits the steps so far on top of it,
-        and a step well under the resolution barely counts, because its
-        change of current is mostly noise.
-        """
-        steps, changes = (np.array(rows).T for rows in self.differences(names))
-        gram = steps.T @ steps + self.resolution ** 2 * np.eye(steps.shape[1])
-        jacobian = base + (changes - base @ steps) @ np.linalg.solve(gram, steps.T)
-        return jacobian if np.linalg.cond(jacobian) <= SYSTEM_CONDITION else base
-
-    def zeros(self, names, jacobian):
-        """Zeros of these nodes predicted from the last run."""
-        held, currents = self.history[-1]
-        amps = np.array([currents[name] for name in names])
-        return np.array([held[name] for name in names]) - np.linalg.solve(jacobian, amps)
-
-    def following(self, balances, remaining):
-        """Next held values of the coupled nodes, and the nodes whose next readings become points.
-
-        A stage approaches on Newton steps aimed at the worse current, until
-        a run lands every node near it. That run opens the bracket, and a far
-        run follows, again while an open node has no point on the far side.
-        Worse runs follow until every node is resolved, with the resolved
-        nodes held at their worse ends.
-        """
-        values, points = {}, set()
-        held, currents = self.history[-1]
-        sign = 1.0 if self.worse == "low" else -1.0
-        names, blocks, targets, fixed = [], [], [], []
-        for members in self.stages:
-            stage = [members[kind] for kind in sorted(members)]
-            jacobian = self.jacobian(members) if len(self.history) > 1 else None
-            found = bracket_offsets(jacobian, self.worse, self.resolution) if jacobian is not None else None
-            if found is None:
-                values |= {name: (balances[name] if name in self.bracketed else balances[name].unbound())
-                           .following(self.resolution) for name in stage}
-                points |= set(stage)
-                continue
-            _, _, level, pull = found
-            amps = np.array([currents[name] for name in stage])
-            if stage[0] not in self.bracketed and (np.all(np.abs(amps - level) < HELD_LIMIT) or remaining <= 1):
-                # the last run aimed at the worse current, so its readings
-                # open the bracket
-                for name in stage:
-                    volts, current, _ = balances[name].readings[-1]
-                    balances[name].points = [(volts, current)]
-                self.bracketed |= set(stage)
-            done = [name in self.bracketed and balances[name].resolved(self.resolution) for name in stage]
-            farther = stage[0] in self.bracketed and any(
-                not any(current * sign < 0 for _, current in balances[name].points)
-                for name, resolved in zip(stage, done) if not resolved)
-            names += stage
-            blocks.append(jacobian)
-            targets += list(pull if farther else level)
-            fixed += done
-            if stage[0] in self.bracketed:
-                points |= {name for name, resolved in zip(stage, done) if not resolved}
-        if not names:
-            return values, points
-
-        # The bracket runs move all nodes of a stage together, so each node's
-        # bracket is taken with its neighbours at their own bracket ends, not
-        # at their balance. That is acceptable because the neighbours then sit
-        # within a fraction of a millivolt of their zeros, which moves the
-        # node's current by a few pA, and the solve below accounts for where
-        # they are held.
-        base = np.zeros((len(names), len(names)))
-        corner = 0
-        for block in blocks:
-            base[corner:corner + len(block), corner:corner + len(block)] = block
-            corner += len(block)
-        jacobian = self.chain(names, base)
-        zeros = self.zeros(names, jacobian)
-        fixed, targets = np.array(fixed), np.array(targets)
-        volts = np.array([held[name] for name in names])
-        volts[fixed] = [balances[name].end() for name, resolved in zip(names, fixed) if resolved]
-        free = ~fixed
-        pulled = targets[free] - jacobian[np.ix_(free, fixed)] @ (volts[fixed] - zeros[fixed])
-        volts[free] = zeros[free] + np.linalg.solve(jacobian[np.ix_(free, free)], pulled)
-
-        # every stage's step kept within the hold step
-        corner = 0
-        for block in blocks:
-            part = slice(corner, corner + len(block))
-            corner += len(block)
-            before = np.array([held[name] for name in names[part]])
-            step = volts[part] - before
-            volts[part] = before + step * min(1.0, HOLD_STEP / max(float(np.max(np.abs(step))), 1e-15))
-        values |= dict(zip(names, volts))
-        for name, resolved, far in zip(names, fixed, targets * sign < 0):
-            balance = balances[name]
-            if name not in self.bracketed or resolved or far:
-                continue
-            if balance.bracket() is not None and not balance.inside(values[name]):
-                values[name] = balance.following(self.resolution)
-                continue
-            # a worse end aimed beyond the resolution of the nearest far
-            # point could never close the bracket, so it is drawn in
-            beyond = [volts for volts, current in balance.points if current * sign < 0]
-            if beyond:
-                edge = min(beyond) if sign > 0 else max(beyond)
-                inner, outer = edge - sign * 0.1 * self.resolution, edge - sign * BRACKET_WIDTH * self.resolution
-                values[name] = min(max(values[name], min(inner, outer)), max(inner, outer))
-        return values, points
+def _solve(jacobian, amps, names):
+    try:
+        solved = np.linalg.solve(jacobian, amps)
+    except np.linalg.LinAlgError:
+        solved = None
+    # the condition of the rows scaled to their largest term, since pA rows
+    # of pre-bias nodes stand beside nA rows of stage nodes
+    largest = np.max(np.abs(jacobian), axis=1, keepdims=True)
+    scaled = jacobian / np.where(largest > 0, largest, 1.0)
+    if solved is None or not np.all(np.isfinite(solved)) or np.linalg.cond(scaled) > SYSTEM_CONDITION:
+        flat = [names[column] for column in range(len(names)) if not np.any(jacobian[:, column])]
+        raise RailError(f"the held currents do not fix a balance: {', '.join(flat) or 'the Jacobian is singular'}"
+                        f"{' do not move with their holds' if flat else ''}, so there is no balance here")
+    return solved
 
 
 def find_balance(start, measure_currents, first=None, worse="low", runs=SEARCH_RUNS, resolution=RESOLUTION,
-                 report=None):
-    """Bracket the zero of each held node's current until it is resolved; returns a Balance for each node.
+                 report=None, stage=(), measure_many=None, carrier=None):
+    """Held values at which every held node's current is bracketed; returns a Balance for each name.
 
-    measure_currents takes the held values and returns the held currents of
-    one run. first holds the currents of a run already made at start. Nodes
-    of one stage step together on a shared Jacobian, and every other node
-    steps on its own slope.
+    measure_currents takes held values and returns the held currents of one
+    run; measure_many, if given, takes a list of such values and makes the
+    runs side by side. first holds the currents of a run already made at
+    start. Names in stage are stage nodes: held only to settle the chain,
+    balanced to STAGE_LIMIT and not bracketed. carrier names the stage
+    unknown whose residual is the carrier's level (see probed_jacobian).
+    runs counts rounds, each one run or one set of runs side by side.
     """
-    balances = {name: Balance(name, worse) for name in start}
-    coupling = Coupling(start, worse, resolution)
-    values, points = dict(start), set(start)
+    names = list(start)
+    stage = set(stage)
+    prebias = np.array([name not in stage for name in names])
+    balances = {name: Balance(name, worse, name in stage) for name in names}
+    many = measure_many or (lambda trials: [measure_currents(trial) for trial in trials])
+    rounds = [0]
 
-    def record(values, currents):
-        coupling.record(values, currents)
-        for name, balance in balances.items():
-            others = [values[other] for other in coupling.partners(name)]
-            balance.add(values[name], currents[name], others, not others or name in points)
+    def vector(mapping):
+        return np.array([mapping[name] for name in names], dtype=float)
 
-    def fit_rows():
-        for members in coupling.stages:
-            jacobian = coupling.jacobian(members)
-            for index, kind in enumerate(sorted(members)):
-                others = [column for column in range(len(members)) if column != index]
-                balances[members[kind]].row = (None if jacobian is None else
-                                               (float(jacobian[index, index]), jacobian[index, others]))
+    def measured(trials):
+        rounds[0] += 1
+        results = many([dict(zip(names, trial)) for trial in trials])
+        for trial, currents in zip(trials, results):
+            for name, volts in zip(names, trial):
+                balances[name].add(volts, currents[name])
+            if report:
+                report(rounds[0], dict(zip(names, trial)), currents)
+        return [vector(currents) for currents in results]
 
+    groups = probe_groups(names)
+
+    def probed(x, amps=None):
+        """The Jacobian at x from runs that each step one group, beside a base run unless amps is given."""
+        steps = [{name: (STAGE_STEP if name in stage else PROBE_STEP) for name in group} for group in groups]
+        trials = [x + np.array([step.get(name, 0.0) for name in names]) for step in steps]
+        results = measured(([] if amps is not None else [x]) + trials)
+        if amps is None:
+            amps, results = results[0], results[1:]
+        base = dict(zip(names, amps))
+        return amps, probed_jacobian(names, base, [(step, dict(zip(names, result)))
+                                                   for step, result in zip(steps, results)], carrier)
+
+    sign = 1.0 if worse == "low" else -1.0
+    index = {name: position for position, name in enumerate(names)}
+    brackets = probe_groups([name for name in names if name not in stage])
+
+    def settled(shift):
+        """A shift of pre-bias holds with the stage holds moved to keep their currents."""
+        shift = np.where(prebias, shift, 0.0)
+        inner = ~prebias
+        if np.any(inner):
+            shift[inner] = -_solve(jacobian[np.ix_(inner, inner)], jacobian[np.ix_(inner, prebias)] @ shift[prebias],
+                                   [name for name in names if name in stage])
+        return shift
+
+    x = vector(start)
     if first is not None:
-        record(values, first)
-    for attempt in range(runs + 1):
-        if first is not None or attempt:
-            if all(balance.resolved(resolution) for balance in balances.values()):
-                fit_rows()
-                for balance in balances.values():
-                    balance.check_noise(resolution)
-                return balances
-            if attempt == runs:
-                break
-            chosen = {name: balance.following(resolution) for name, balance in balances.items()
-                      if not coupling.partners(name)}
-            coupled, points = coupling.following(balances, runs - attempt)
-            values = {name: (chosen | coupled)[name] for name in start}
-        currents = measure_currents(values)
-        record(values, currents)
-        if report:
-            report(attempt + 1, values, currents)
+        for name, volts in zip(names, x):
+            balances[name].add(volts, first[name])
+    amps, jacobian = probed(x, None if first is None else vector(first))
+    probed_at = x
+    _solve(jacobian, np.ones(len(names)), names)
 
-    # A coupled node shows a missing sign change and noise on its readings,
-    # which its points from the bracket runs alone do not.
-    for balance in balances.values():
-        if not (balance.coupled and balance.changes_sign()):
-            balance.end()
-    fit_rows()
-    for balance in balances.values():
-        if balance.row is not None:
-            balance.check_noise(resolution)
-    open_ = [f"{balance.name} ({balance.describe()})" for balance in balances.values() if not balance.resolved(resolution)]
+    weights = 1 / np.where(prebias, HELD_LIMIT, STAGE_LIMIT)
+    damping, zero, pending, stage_alone = LM_START, None, [], False
+    while rounds[0] < runs:
+        if zero is None:
+            alone = bool(np.any(np.abs(amps[~prebias]) > STAGE_FIRST) and np.any(prebias))
+            judged = ~prebias if alone else np.ones(len(names), bool)
+            if alone != stage_alone:
+                stage_alone, damping = alone, LM_START
+            away = np.abs(x - probed_at)
+            if not alone and (float(np.max(away[prebias], initial=0.0)) > REPROBE
+                              or float(np.max(away[~prebias], initial=0.0)) > REPROBE / 2):
+                # the pre-bias steps rest on slopes taken where the chain
+                # now stands, not at the start
+                probed_at = x
+                _, jacobian = probed(x, amps)
+                continue
+            ready = (np.all(np.abs(amps[prebias]) < BRACKET_READY)
+                     and np.all(np.abs(amps[~prebias]) < 3 * STAGE_LIMIT))
+            if not ready:
+                # A damped Newton step (Levenberg-Marquardt on the currents
+                # in units of their limits), always from the best run so far:
+                # the chain's slowest pre-bias mode is so weak that a plain
+                # Newton step along it follows the Jacobian's errors. Far
+                # from its balance the stage holds step alone, with the
+                # pre-bias holds where they are.
+                towards = np.zeros(len(names))
+                scaled = jacobian[np.ix_(judged, judged)] * weights[judged, None]
+                normal = scaled.T @ scaled
+                towards[judged] = -np.linalg.solve(normal + damping * np.diag(np.diag(normal)),
+                                                   scaled.T @ (amps[judged] * weights[judged]))
+                largest = float(np.max(np.abs(towards[prebias]), initial=0.0))
+                towards *= min(1.0, HOLD_STEP / max(largest, 1e-15))
+                moved = x + towards
+                now = measured([moved])[0]
+                jacobian = _broyden(jacobian, moved - x, now - amps, prebias)
+                if np.sum((now[judged] * weights[judged]) ** 2) < np.sum((amps[judged] * weights[judged]) ** 2):
+                    x, amps, damping = moved, now, max(damping / 10, LM_START)
+                else:
+                    damping *= 10
+                continue
+            # each node's own zero, with every other hold where it is
+            towards = np.where(prebias, -amps / np.where(prebias, np.diag(jacobian), 1.0), 0.0)
+            zero, pending = x + towards, list(brackets)
+            # Each end stands off the zero by at most half the resolution,
+            # and passes at most 0.4 of the held limit on the node's own
+            # slope. Near the balance the carrier's share can give a slope
+            # of the wrong sign; such a node takes the widest bracket, and
+            # its own two runs decide.
+            own = np.where(prebias, np.diag(jacobian), 0.0)
+            offsets = np.where(prebias & (own < 0), np.minimum(BRACKET_WIDTH * resolution / 2,
+                                                               0.4 * HELD_LIMIT / np.maximum(np.abs(own), 1e-30)),
+                               BRACKET_WIDTH * resolution / 2)
+            offsets[~prebias] = 0.0
+            towards = np.where(prebias & (own < 0), towards, 0.0)
+            zero = x + towards
+
+        # The bracket runs, side by side: each group of like holds three
+        # stages apart steps to its worse end and to its far end about the
+        # zeros, with every other hold, stage holds too, at its zero. (With
+        # the stage holds moved as well, a node's slope rests on the product
+        # of its pull on the stage nodes and theirs on it, which the
+        # Jacobian runs gave with either sign at tt.)
+        shifts = [-sign * np.where([name in group for name in names], offsets, 0.0) for group in pending]
+        trials = [zero + shift for shift in shifts] + [zero - shift for shift in shifts] + [zero]
+        results = measured(trials)
+        count, missed, centre = len(pending), [], results[-1]
+        for number, group in enumerate(pending):
+            worse_x, far_x = trials[number], trials[number + count]
+            at_worse, at_far = results[number], results[number + count]
+            failed = False
+            for name in group:
+                position = index[name]
+                swing = (at_worse[position] - at_far[position]) * sign
+                # With every node at its zero in a third run, the node's
+                # current there must lie on the line through its two ends,
+                # within a quarter of their swing; a sign change inside the
+                # noise of the held current does not.
+                bend = centre[position] - (at_worse[position] + at_far[position]) / 2
+                if swing <= 0:
+                    raise RailError(f"{name}: no stable balance, the held current rises by {-swing * 1e12:.2f} pA "
+                                    f"across its bracket ({balances[name].describe()})")
+                if abs(bend) > swing / 4:
+                    raise RailError(f"{name}: the held current swings by {swing * 1e12:+.2f} pA across its bracket "
+                                    f"and lies {bend * 1e12:+.2f} pA off that line at the zeros, so the sign change "
+                                    f"lies inside the noise ({balances[name].describe()})")
+                if at_worse[position] * sign > 0 > at_far[position] * sign and abs(at_worse[position]) < HELD_LIMIT:
+                    balances[name].close((float(worse_x[position]), float(at_worse[position])),
+                                         (float(far_x[position]), float(at_far[position])))
+                    continue
+                # the zero lies outside this bracket: the secant through its
+                # two runs moves it, and the group is bracketed again
+                failed = True
+                step = np.zeros(len(names))
+                secant = worse_x[position] + at_worse[position] * (far_x[position] - worse_x[position]) \
+                    / (at_worse[position] - at_far[position])
+                step[position] = secant - zero[position]
+                zero = zero + step
+            if failed:
+                missed.append(group)
+                for name in group:
+                    balances[name].ends = {}
+        pending = missed
+        if pending:
+            continue
+
+        if rounds[0] >= runs:
+            break
+        # every node at its worse end at once: the final preset
+        # (the stage holds moved to keep their currents for every pre-bias
+        # move since the last Newton run, the brackets' secants included)
+        final = x + settled(zero - x - sign * offsets)
+        held = measured([final])[0]
+        if np.all(np.abs(held[prebias]) < HELD_LIMIT) and np.all(np.abs(held[~prebias]) < STAGE_LIMIT):
+            for name in names:
+                position = index[name]
+                balance = balances[name]
+                balance.held = float(held[position])
+                if name in stage:
+                    balance.close((float(final[position]), balance.held), (float(final[position]), balance.held))
+            return balances
+        for balance in balances.values():
+            balance.ends = {}
+        x, amps, zero = final, held, None
+
+    open_ = [f"{name} ({balances[name].describe()})" for name in names if not balances[name].resolved(resolution)]
     raise RailError(f"the balance is not resolved to {resolution * 1e3:g} mV and {HELD_LIMIT * 1e12:g} pA "
-                    f"in {runs} runs: {'; '.join(open_[:3])}")
+                    f"in {runs} rounds: {'; '.join(open_[:3])}")
+
+
+def _broyden(jacobian, step, change, prebias):
+    """Broyden's update of the Jacobian, from a step large enough that its change of current is not mostly noise."""
+    if float(np.max(np.abs(step[prebias]), initial=0.0)) < BROYDEN_STEP:
+        return jacobian
+    return jacobian + np.outer(change - jacobian @ step, step) / float(step @ step)
 
 
 def level(deck, folder=None, tag=None, cycles=FINAL_CYCLES, window=FINAL_WINDOW, steps=None, alongside=None):
@@ -958,53 +975,107 @@ def level(deck, folder=None, tag=None, cycles=FINAL_CYCLES, window=FINAL_WINDOW,
     values |= {hold.param: values[hold.param] + shift for hold in deck.holds if hold.prebias}
     emf_history = []
     held = bool(deck.holds)
+    stage = {hold.param for hold in deck.holds if hold.stage}
 
-    for attempt in range(LEVEL_RUNS):
+    # A deck with holds levels its EMF in the search, together with the holds.
+    for attempt in range(0 if held else LEVEL_RUNS):
         vectors = simulate(deck, values, SHORT_CYCLES, f"{tag}_level{attempt + 1}", folder, held, steps=steps)
         run = examine(deck, values, vectors, SHORT_WINDOW, held)
         error = measure.level_error(run.amplitude, deck.amplitude)
         print(f"{tag} level {attempt + 1}: {deck.emf} = {values[deck.emf]:.6g}, amplitude {run.amplitude * 1e3:.3f} mV "
               f"({error * 100:+.2f}%)", file=sys.stderr)
-        values |= run.means
+        # a stage node stays at its preset while it is held
+        values |= {key: value for key, value in run.means.items() if key not in stage}
         if abs(error) <= LEVEL_TOLERANCE / 4:
             break
         emf_history.append((values[deck.emf], run.amplitude))
         values[deck.emf] = _next_emf(emf_history, deck.amplitude)
-    levelled = run.values[deck.emf] == values[deck.emf]
 
-    # The held nodes are bracketed at the levelled EMF, starting from the
-    # currents of the last levelling run where it was made at that EMF.
+    # The held nodes are bracketed at the levelled EMF.
     balances = {}
     if held:
         counter = [0]
 
-        def measure_currents(trial):
-            nonlocal run
-            counter[0] += 1
-            values.update(trial)
-            vectors = simulate(deck, values, HOLD_CYCLES, f"{tag}_hold{counter[0]}", folder, True, steps=steps)
-            run = examine(deck, values, vectors, SHORT_WINDOW, True)
-            # Every search run starts the stage nodes from the same presets at
-            # the same EMF, so that a held current depends only on the held
-            # values; moving them between runs scattered a node's current by up
-            # to 150 pA at one held value. The pre-bias loads the carrier, so
-            # the EMF follows the amplitude once it leaves the level tolerance.
-            if abs(measure.level_error(run.amplitude, deck.amplitude)) > LEVEL_TOLERANCE:
-                values[deck.emf] = _next_emf([(values[deck.emf], run.amplitude)], deck.amplitude, 1.0)
-            return run.currents
+        def measure_many(trials):
+            # The pre-bias loads the carrier, so the EMF is searched with the
+            # holds: its residual is the carrier's level error, scaled so
+            # that half the level tolerance passes STAGE_LIMIT.
+            names = []
+            for _ in trials:
+                counter[0] += 1
+                names.append(f"{tag}_hold{counter[0]}")
+            fixed = dict(values)
+            with ThreadPoolExecutor(SEARCH_WORKERS) as pool:
+                found = list(pool.map(lambda pair: examine(deck, fixed | pair[0], simulate(
+                    deck, fixed | pair[0], HOLD_CYCLES, pair[1], folder, True, steps=steps), SHORT_WINDOW, True),
+                    zip(trials, names)))
+            return [item.currents | {deck.emf: -measure.level_error(item.amplitude, deck.amplitude)
+                                     * 2 * STAGE_LIMIT / LEVEL_TOLERANCE} for item in found]
 
         def report(attempt, trial, currents):
-            print(f"{tag} hold {attempt}: amplitude {run.amplitude * 1e3:.3f} mV, "
+            print(f"{tag} round {attempt}: "
                   + ", ".join(f"{key} = {trial[key] * 1e3:.2f} mV passes {currents[key] * 1e12:+.2f} pA" for key in trial),
                   file=sys.stderr)
 
-        start = {hold.param: values[hold.param] for hold in deck.holds}
-        balances = find_balance(start, measure_currents, run.currents if levelled else None, deck.worse, report=report)
+        # Every search run starts the stage nodes from their held values, so
+        # that a held current depends only on the held values.
+        start = {hold.param: values[hold.param] for hold in deck.holds} | {deck.emf: values[deck.emf]}
+
+        # A start far off the carrier's level is first brought onto it: the
+        # amplitude follows the EMF's magnitude, so a Newton step across
+        # zero would leave the search on a fold.
+        first, history = None, []
+        for attempt in range(START_RUNS):
+            counter[0] += 1
+            run = examine(deck, values, simulate(deck, values, HOLD_CYCLES, f"{tag}_hold{counter[0]}", folder, True,
+                                                 steps=steps), SHORT_WINDOW, True)
+            error = measure.level_error(run.amplitude, deck.amplitude)
+            worst, change = unsettled(deck, run)
+            print(f"{tag} held level {attempt + 1}: {deck.emf} = {values[deck.emf]:.6g}, amplitude "
+                  f"{run.amplitude * 1e3:.3f} mV ({error * 100:+.2f}%), {worst} moves {change * 1e12:.1f} pA "
+                  "between the last two windows", file=sys.stderr)
+            # Near its balance a pre-bias node passes about 10 nS, so a held
+            # current still moving by 1 nA is 100 mV of the node, and a
+            # search on such runs would follow the chain's transient.
+            if change > SETTLE_LIMIT:
+                raise RailError(f"the held currents do not settle in {HOLD_CYCLES} cycles: {worst} moves by "
+                                f"{change * 1e12:.0f} pA between the last two {SHORT_WINDOW}-cycle windows of "
+                                f"start run {attempt + 1}, against {SETTLE_LIMIT * 1e12:.0f} pA, so the search runs cannot "
+                                "resolve this chain")
+            if abs(error) <= START_LEVEL:
+                first = run.currents | {deck.emf: -error * 2 * STAGE_LIMIT / LEVEL_TOLERANCE}
+                break
+            history.append((values[deck.emf], run.amplitude))
+            values[deck.emf] = start[deck.emf] = _next_emf(history, deck.amplitude)
+        balances = find_balance(start, None, first, deck.worse, report=report, stage=stage | {deck.emf},
+                                measure_many=measure_many, carrier=deck.emf)
+        values.update({name: balance.end(deck.worse) for name, balance in balances.items()})
+        balances.pop(deck.emf)
+        # the deck's preset lines for this corner, to start the next search at this balance
+        found = [f"{name}={values[name]:.6g}" for name in start]
+        for first in range(0, len(found), 7):
+            print(f"{tag} *@ preset   {corner or '-'} " + " ".join(found[first:first + 7]), file=sys.stderr)
         for name, balance in balances.items():
             print(f"{tag} balance {name}: {balance.end('low') * 1e3:.2f} to {balance.end('high') * 1e3:.2f} mV, "
                   f"held {balance.end_current('low') * 1e12:+.2f} / {balance.end_current('high') * 1e12:+.2f} pA", file=sys.stderr)
-        values.update({name: balance.end(deck.worse) for name, balance in balances.items()})
 
+
+    # Free level runs before the final
+    # Let go of its holds, the chain loads the carrier differently, by up to
+    # 1.4% of the amplitude, and the pin settles within 200 cycles (rail04
+    # at tt on the drawn core). Short free runs from the balance level the
+    # EMF for the final run, so that it is rarely made again.
+    free = []
+    for attempt in range(FREE_RUNS if held else 0):
+        vectors = simulate(deck, values, HOLD_CYCLES, f"{tag}_free{attempt + 1}", folder, steps=steps)
+        run = examine(deck, values, vectors, SHORT_WINDOW)
+        error = measure.level_error(run.amplitude, deck.amplitude)
+        print(f"{tag} free {attempt + 1}: {deck.emf} = {values[deck.emf]:.6g}, amplitude "
+              f"{run.amplitude * 1e3:.3f} mV ({error * 100:+.2f}%)", file=sys.stderr)
+        if abs(error) <= LEVEL_TOLERANCE / 2:
+            break
+        free.append((values[deck.emf], run.amplitude))
+        values[deck.emf] = _next_emf(free, deck.amplitude, None if len(free) > 1 else 1.0)
 
     # A final run that misses its level is made again with the EMF stepped
     # from the finals so far, at most FINAL_RUNS in all.
@@ -1114,7 +1185,9 @@ def figures(run):
     prebias = [item.param for item in deck.holds if item.prebias and item.param in run.balances]
     if prebias:
         found["prebias_max_v"] = measure.worst([abs(run.balances[name].end("high")) for name in prebias], "max")
-        found["held_pa"] = 1e12 * measure.worst([abs(balance.end_current()) for balance in run.balances.values()], "max")
+        # the held current at the final preset, with every node at its worse end
+        found["held_pa"] = 1e12 * measure.worst([abs(balance.held) for balance in run.balances.values()
+                                                 if not balance.stage], "max")
     inside = (time >= run.start) & (time <= run.end)
     for name, nodes in deck.stresses:
         traces = np.array([evaluate(vectors, f"v({node})")[inside] for node in nodes])

@@ -21,6 +21,7 @@ WHOLE_WINDOW = 200
 POST_WAKE_CYCLES = 800
 WAKE_MARGIN = 1.1
 MAX_CYCLES = 10000
+START_BELOW = 0.25
 THRESHOLD_DECK = Path(__file__).resolve().parent.parent / "benches" / "pgth.sp"
 
 
@@ -32,17 +33,20 @@ class Preset:
 
 
 # Balance rail and EMF found by the search at each corner, and the wake time
-# of the main run, so that the search normally ends in one run and the main
-# run stops soon after the window that follows the wake. A corner that is
-# not listed starts from the deck's defaults and runs MAX_CYCLES. These
-# follow the multiplier, so they are refreshed whenever the chain changes.
+# of the main run after its start, so that the search normally ends in a
+# few runs and the main run stops soon after the window that follows the
+# wake. A corner that is not listed, or has no wake, starts from the deck's
+# defaults or runs MAX_CYCLES. These follow the multiplier, so they are
+# refreshed whenever the chain changes (drawn core, extracted, CI run of
+# c4f79d9, and runs from START_BELOW under the threshold).
 #
-# At ss_cold the rail rises about 0.1 V/us and pg rises near 9.7 us, so that
-# corner runs 10,000 cycles, past the 8 minutes aimed at for a corner.
+# At ss_cold the rail declines under the tag load after the wake, and pg
+# fell 2.4 us after it in a run of 8,721 cycles, so that corner runs
+# MAX_CYCLES to show what the tag is left with.
 PRESETS = {
-    ("tt", 27.0): Preset(rail=2.109, emf=0.2099, wake_us=6.1),
-    ("ss", 0.0):  Preset(rail=1.633, emf=0.4132, wake_us=9.8),
-    ("ff", 70.0): Preset(rail=2.394, emf=0.3669, wake_us=0.75),
+    ("tt", 27.0): Preset(rail=2.0315, emf=0.068855, wake_us=4.5),
+    ("ss", 0.0):  Preset(rail=1.548, emf=0.10299),
+    ("ff", 70.0): Preset(rail=2.262, emf=0.29775, wake_us=0.8),
 }
 
 
@@ -212,7 +216,13 @@ def whole(path, folder):
     # levelled where the circuit ends up: at the rail that a held source
     # must neither feed nor sink.
     rail_end, emf, amplitude, current = steady_state(deck, folder, start)
-    values = {deck.emf: emf}
+
+    # Start START_BELOW under this corner's rising threshold, with every
+    # pre-bias capacitor empty, which is the slowest climb from there. From
+    # 0.7 V the drawn core would need about 28 us at ss_cold (note 4.14); the
+    # charge bench covers the rail's climb from 0.7 V with the detector awake.
+    start_rail = vrise - START_BELOW
+    values = {deck.emf: emf, "v0": start_rail, "lowrail": start_rail}
     cycles = run_cycles(start, deck.frequency)
     for attempt in range(2):
         vectors = rail.simulate(deck, values, cycles, "whole_run" if attempt == 0 else "whole_run2", folder)
@@ -227,6 +237,7 @@ def whole(path, folder):
         cycles = longer
     final = rail.examine(deck, values, vectors, WHOLE_WINDOW)
 
+    measure.report("vstart_v", values["v0"])
     measure.report("vpin_mv", amplitude * 1e3)
     measure.report("pav_dbm", 10 * math.log10(emf ** 2 / (8 * deck.resistance) / 1e-3))
     measure.report("vsteady_v", rail_end)

@@ -104,6 +104,31 @@ in power-down at every corner, so a 6 x 6 um MIM capacitor from pd to vss
 keeps it below 0.12 V on a 1 V/us ramp (runs/pd_pulldown.txt). A pd
 released after being driven high now floats high.
 
+1.10 Crowbar current in the pd input (open)
+-------------------------------------------
+
+A tag that drives pd from an inverter on vload lets pd decay with vload
+through mid-rail after a sleep request. While the macro is still powered
+down, M2 of the pd Schmitt then feeds the feedback PMOS M4, whose drain is
+on vss: 0.93 to 1.27 uA on a 1.6 V rail just above the trip. The detector
+and switch average 595 to 670 nA over the 2.3 to 2.9 us before the trip,
+with peaks of 2.5 to 3.0 uA, and peak at 3.7 to 4.2 uA where a tag's reset
+pulls pd down, against the 200 nA idle budget (powerdown, schematic, every
+corner, runs/powerdown.txt).
+
+A starved pull-up was tried: a 0.3/100 um PMOS feeding M2, M3 and M7,
+bypassed while the macro is awake, M4 at 0.3/30 um, the sink gates and
+the pd pull-down moved two inverters further on, and the PMOS of the
+switch's pd inverter at 0.3/12 um. It brought the slow-edge crowbar to 55
+to 80 nA on average (peaks 107 to 157 nA) at every corner, and pgth, wake,
+charge, idle and leak kept their figures at ss_cold and ff_hot. It did not
+land. With it, whole fell back to a transient start at its first held rail
+at tt and ss_cold unless the low-rail nodesets guessed pg high above 1.2 V,
+and whole at tt and ss_cold gave no figure within the time of these runs,
+so the function rows could not be shown to hold. The reset edge still
+peaked at 0.56 to 2.5 uA for about 25 ns, and the start-up peak after the
+trip rose to 5.5 to 6.9 uA.
+
 2. Measurement
 ==============
 
@@ -237,6 +262,100 @@ held current was not a function of the held values alone. Both now stay
 fixed during the search, unless the amplitude leaves the 0.5 % tolerance.
 The search runs also last 400 cycles behind 100 kOhm instead of 240 behind
 1 MOhm, because the held node settled with about 0.7 us behind 1 MOhm.
+
+2.12 Held runs that had not settled, and a search on their scatter
+------------------------------------------------------------------
+
+The scatter of 2.11 was settling, not noise. In a held run the stage
+nodes, let go, settle over about 300 cycles, and the held currents follow
+them at about 180 pA/mV; 400-cycle runs therefore read transients of up
+to 280 pA, and numerical variants (time step, reltol, integration method)
+moved the currents by less than that (runs/held_settling.txt, sections 1
+and 2). The pumping nodes p and the stage nodes n are now held too, to
+ground behind 10 kOhm and, for p, a 100 uH choke that keeps its swing
+(`*@ stage` lines); with the pre-bias holds at 25 kOhm a 300-cycle run
+settles to about 1 pA. The search finds the pre-bias holds, the stage
+holds and the EMF together: a Jacobian from runs that step one group of
+like holds three stages apart beside a base run, with the carrier's path
+taken out of each run and added back as one term, because every hold
+loads the shared carrier; Levenberg-Marquardt steps; per-node brackets
+with every other hold at its zero, a third run at the zeros that must lie
+on the line through each bracket (else the sign change lies inside the
+noise); and a run with every node at its worse end for the held current
+at the final preset. At tt it brought every pre-bias current under 7.5 pA
+and every stage current under 0.2 nA, but did not bracket: near the
+balance a node's current moved by up to 9 pA when holds of other stages
+were stepped, more than its own 2 mV step moved it, and the Jacobian runs
+gave pb1 and pb4 slopes of the wrong sign. A free run of 20,000 cycles
+from that point kept every pre-bias within 0.4 mV and delivered 0.345 uA
+(section 4 there; note 4.11). Started from that point, the search stopped
+after its second round: in three of its bracket runs every pre-bias
+current of every stage moved by 6 to 11 pA, where a step four times as
+large in the first round had moved the other nodes by at most 2 pA
+(section 5 there). The held current is therefore repeatable only to about
+10 pA from run to run, as much as a 1 mV bracket swings at these slopes.
+Not fixed: held currents repeatable to about 1 pA, and a search short
+enough for CI (a synthetic chain of the measured Jacobian took 19 rounds
+and 134 runs in one case of six).
+
+2.13 Time grid shifted against the carrier
+------------------------------------------
+
+The 10 pA run-to-run error of 2.12 came from the time grid, not from the
+circuit. Two held runs of the same deck repeated to 0.01 pA, but a hold
+stepped by 0.45 mV let the truncation-error estimate shorten two steps
+below the 22.2 ps cap, which moved the grid's phase against the carrier
+for the rest of the run and every held current by 6 to 11 pA
+(runs/held_settling.txt, section 6). The search runs now set trtol so
+that no step leaves the cap (20 was enough on the schematic, the extracted
+chain needed 100), and a search run whose step falls below the cap after
+its first two cycles fails. With that, rail04 at tt bracketed every
+pre-bias node to 1 mV with a held current of 8.44 pA and gave 0.366 uA
+into 0.4 V (signoff sim rail04 at tt, schematic, 8.2 minutes).
+
+2.14 Match detuned by the extracted input
+-----------------------------------------
+
+The extracted chain presents 1058 fF and about 35 kOhm at rfin at tt and
+200 mV (fundamentals of a held run of core04 at the schematic's tt
+balance), against the 775 fF of the schematic chain that the match's
+shunt inductor was tuned for. With that inductor the match stood off
+resonance on the drawn core. It is now tuned for 1058 fF, and the
+prebias bench, which still runs the schematic chain, passes the
+schematic's 775 fF to its source. The pin amplitude is levelled either
+way, so the rows see 200 mV at rfin, but the EMF, and with it the
+carrier's share in each held current, changes with the tuning.
+
+2.15 Held start levelled across zero
+------------------------------------
+
+The first held search on the extracted core started from the schematic's
+tt EMF of 96.6 mV and scaled it by the ratio of wanted to reached
+amplitude. Because the amplitude follows the EMF only weakly far from
+the balance (312 mV, 285 mV and 262 mV at 96.6, 62 and 43.5 mV), the
+proportional steps undershot, and a Newton step of the coupled search
+then took the EMF through zero. The start is now levelled by secant steps
+of the EMF on the held runs, to within 3 % of the wanted amplitude, before
+the search begins; on the extracted core at tt this took five runs, from
+96.6 mV down to 20.0 mV.
+
+2.16 Whole-circuit start too far below the threshold
+----------------------------------------------------
+
+On the drawn core whole started from 0.7 V took 10,000 cycles at tt (pg at
+9.68 us) and found no wake in 10,000 cycles at ss_cold, where the rail
+would have needed about 28 us (4.14). At 0.13 s a cycle that is 22 minutes
+a corner on one core, and the run at ss_cold showed nothing of the wake.
+The run now starts 0.25 V under the corner's rising threshold, taken from
+the threshold run on the same cells, with every pre-bias capacitor empty,
+which is the slowest climb from there. The climb from 0.7 V with the
+detector awake is shown by the charge bench, and the detector's quiet
+start from 0 V by the wake bench. At ss_cold the run from 1.308 V woke at
+7.24 us (`signoff sim signoff/cherect.toml whole --corner ss_cold`,
+extracted multiplier, 26 minutes on one core). The held levelling runs
+were also refreshed to the drawn core's balance and EMF at each corner,
+and the free level runs before each held bench's final run (section 4 of
+the README) end most searches without a second final run.
 
 3. Clamp
 ========
@@ -460,7 +579,147 @@ search has not yet resolved them (2.11), so rail_current has no figure;
 under 4.9 ss_cold stays short. In the chain, a node held alone near its
 one-stage balance still drew more charge the higher it was held at tt and
 ss_cold (pa2 at tt +7 pA at 180.8 mV and +756 pA at 193.7 mV), so the
-chain's balance there lies away from the one-stage estimate.
+chain's balance there lies away from the one-stage estimate. Those held
+runs had not settled (2.12).
+
+4.11 Ladder stage short of the rail current at tt
+-------------------------------------------------
+
+From the search's best point at tt (every held pre-bias current under
+7.5 pA), a free run of 20,000 cycles delivered 0.345 uA into the held
+0.4 V rail at 200 mV, against the 0.4 uA of rail_current, with the
+pre-bias at about 0.17 V (pa) and 0.135 to 0.163 V (pb) and steady within
+0.4 mV over 22 us (runs/held_settling.txt, section 4; schematic, not a
+bracketed figure). The ladder ending at hi (4.10) thus misses the row at
+tt by about 14 %, where the ladder ending at lo had given 1.21 uA from a
+free run near its one-stage balance (4.8) but sank 0.45 uA at 3.0 V. Not
+fixed yet; the row stays pending with this figure.
+
+4.12 Drawn core short of the schematic's rail current
+------------------------------------------------------
+
+On its own extraction (Magic's 963.3 fF and 530.0 fF of n-well junction
+in 20 wells), the drawn core bracketed every pre-bias node at tt to 1 mV,
+every bracket end holding under 8 pA, and delivered 0.236 uA into the held
+0.4 V rail at 200 mV (signoff sim signoff/mult.toml core04 --corner tt,
+extracted, final run at 199.98 mV). The schematic chain gives 0.366 uA at
+the same point (2.13), and rail_current asks 0.4 uA. The extracted
+balance sits 7 to 10 mV lower on every pre-bias node than the
+schematic's (pa 157 to 164 mV against 167 to 172 mV, pb 130 to 158 mV
+against 135 to 163 mV), and the chain's input capacitance rose from
+775 fF to 1058 fF. Per stage the pumping node p carries about 31 fF of
+wiring to the substrate, 38 fF of n-well junction and 40 fF of coupling
+to the stage nodes beside it, and each gate node ga about 13 fF to the
+substrate, against the schematic's estimated 50 fF on p and 2 fF on ga.
+R1 extracts as 686 um of rhigh, within 1.5 % of the schematic's
+meander. At ff_hot the drawn core bracketed its balance and delivered
+1.714 uA (the same command at ff_hot, final run at 199.99 mV). At ss_cold
+two searches found no balance. With pa at 157 to 166 mV the held
+pre-bias currents lie between -3 and +8 pA, but 2 mV on pa2 moves its
+held current by only 0.27 pA, so a Newton step throws pa2 some 47 mV up and the bracket that
+follows shows no stable sign change (the same command at ss_cold, from a
+start moved off the tt balance by the schematic's corner shifts and then
+from the first search's best point). So small a slope says that the
+limiters of the rectifier's own device type conduct almost nothing there,
+as 4.9 found on the schematic. Not fixed: the row already has its three attempts (4.7,
+4.8, 4.10) and stays pending with 0.236 uA at tt.
+
+4.13 Dickson model far above the drawn multiplier
+-------------------------------------------------
+
+The Dickson model fitted on held runs of one schematic stage between ideal
+lo and hi rails gave 1.010 uA into 0.4 V at 200 mV at tt, against the
+0.236 uA of the core04 search on the extracted multiplier, an err_pct of
+328 % against the 15 % of model_agreement. Two causes were found. The
+chain's inner nodes n1 to n3 swing in phase with rfin at 0.136 to 0.178 of
+its amplitude, which held rails do not, so the rectifiers of the chain see
+a smaller swing and the pre-bias settles lower (pa 0.157 to 0.164 V against
+0.187 V). The schematic stage also lacks the drawn parasitics, which take
+the schematic chain's 0.366 uA down to 0.236 uA.
+
+The second fit is made on the drawn stage, extracted alone as stage_drawn
+by the same script as mult, and each held stage has the rest of the chain
+at its open port, as a capacitance to a share of the carrier derived from
+the stage's own port admittances (about 0.78 to 0.95 pF to 0.28 to 0.31 of
+the carrier). A linear chain of that stage gives the inner nodes' swing of
+the extracted chain to 0.001. The held first stage balances near the
+chain's first one (pa 0.165 against 0.157 V), and the held last stage
+delivers the chain's current at 0.128 V, where the chain's last stage
+takes 0.127 V. The model still misses: the fit gives Vth 0.114 V, Rs
+26.5 kOhm and 0.525 uA at tt, err_pct 123 % (model bench, signoff sim
+at tt, extracted stage and multiplier). The fit at lo 0 V and 0.3 V sees
+only the first and last stages, while stages 2 and 3, with both ports
+inside the chain, deliver the same current at about 0.08 V against 0.11
+to 0.13 V. Not fixed. The next step is an inner stage for the runs at
+lo 0.3 V, and the row stays pending (runs/model_fit.txt, attempt 2).
+
+The third fit runs stage 3 of the chain at lo 0.3 V in place of the last
+stage, with stages 1 and 2 beside its lo and stage 4 beside its hi, both
+derived from the stage's port admittances. The held inner stage balances
+next to the chain's inner stages and delivers the chain's 0.236 uA at
+0.078 V, where stages 2 and 3 take 0.078 and 0.085 V. One line through the
+first and inner stages gives a negative Rs, so the model now takes a Vth
+for each of the two places and one Rs for both, and its Vth is their mean,
+the end and inner stages weighted equally as in the chain. The fit gives
+Vth 0.0941 V and Rs 139.6 kOhm, and the model gives 0.242 uA against
+0.235 uA for the extracted multiplier at tt, an err_pct of 2.8 % (model
+bench at tt, extracted stage and multiplier). The figure rests on the
+equal weights and on the shared Rs, which is the inner stage's slope. The
+other corners were not run, so the row stays pending (Dickson model
+fitted on one stage, against the chain, attempt 3).
+
+In the CI run of 7c2305e the same bench gave no figure. At tt an EMF probe
+run of the inner stage at 0.08 V stopped at its first step (timestep too
+small at blw, the node between the lo side's capacitor and its share of
+the carrier). The fit's own run outside CI had passed that point; what
+differs between the two runs was not traced. At ss_cold and ff_hot, where the stage decks hold no presets, the first
+stage run moved by 1.1 and 1.4 nA between its last two windows and the
+search ended there. Starting the inner stage's ports at their held values
+and its shares at zero got past that probe, but the next point stopped at
+its source (timestep too small at xsrc.mid; local branch inner-ic, a
+`signoff sim` of model at tt). Not fixed: the inner stage's start needs a
+state that the operating point can reach at every probe.
+
+4.14 No start-up at ss_cold on the drawn core
+---------------------------------------------
+
+With the multiplier simulated from the drawn core's extraction, whole at
+ss_cold ran its 10,000 cycles (11.1 us) from 0.7 V without a pg edge. The
+rail reached 1.012 V and was still climbing 33 mV/us, so it would cross
+the 1.558 V rising threshold at about 28 us (CI run of c4f79d9, extracted
+multiplier, schematic clamp, detector and switch). On the schematic chain
+pg rose at 9.7 us there (4.6). The drawn core delivers about a third less
+current than the schematic (4.12), and at ss_cold the rail charges through
+that shortfall. At ff_hot whole still starts up and gives 1.347 V on the
+tag with 0.090 V of hold margin. Not fixed: function, one_wake and
+hold_margin stay pending at ss_cold. A run long enough to show the
+start-up would take about three times as long as the present one.
+
+Started 0.25 V under the threshold (2.16), whole at ss_cold shows the
+start-up and what follows it. pg rose at 7.24 us at a rail of about
+1.57 V, the tag load took the rail down to 1.485 V, and the rail then held
+near 1.49 V for about 1 us before it declined under the tag's 1 MOhm and
+reached the 1.460 V falling threshold, where pg fell at 9.63 us
+(hold_margin -0.0096 V, two pg edges; same run as 2.16). At 600 mV and
+ss_cold the drawn chain cannot hold the tag load above the falling
+threshold, so the macro would wake and sleep in turn. That corner now runs
+its full 10,000 cycles, so that the window shows the tag after pg falls.
+The start is pessimistic at this corner. M1's pre-bias (pa) charges at
+only about 7 mV/us at 600 mV and ss_cold, from 15 mV at 0.5 us to 80 mV
+at 9.5 us, while pb settles near 125 to 145 mV within 2 us, so pa at the
+wake is well below what it would have reached in the 28 us of a start from
+0.7 V. After the wake the pin amplitude falls from 615 to 597 mV as the
+chain's load rises, and the rail follows it down.
+In the CI run of 7c2305e the same bench held at ss_cold. Its levelling
+ended at a held rail of 1.531 V with a 1 % higher EMF (104.1 against
+103.0 mV), pg rose at 6.94 us, and the rail stayed 0.016 V above the
+falling threshold to the end of the 10,000 cycles, with one pg edge and
+1.491 V on the tag. function, one_wake and hold_margin were met at every
+corner there and left the pending list, but the start-up at ss_cold is
+marginal: 1 % of carrier decides whether the tag keeps its rail.
+Not fixed: the chain's current there, or a detector hysteresis that lets
+the rail settle lower while pg_fall still holds at ff_hot (0.924 V over
+mismatch against 0.9 V), is needed.
 
 5. Leakage and dropout
 ======================
@@ -489,3 +748,22 @@ noise check (dropout at ss_cold), and a 1 mV bracket at that slope passes
 up to 450 pA, far above the 10 pA held limit (runs/dropout.txt). The
 search now probes the slope with its first step and moves the worse end of
 a narrow bracket in until it passes less than 10 pA.
+
+On the drawn core no search at 600 mV was resolved at any corner (rail30
+and dropout in the CI run of c4f79d9, eight rounds each). Their runs had
+not settled. Between the last two 100-cycle windows of the first 300-cycle
+search run, a held rung or pre-bias current moved by 42 to 110 nA at
+600 mV, against 75 to 252 pA for rail04 at 200 mV, and in a later run of
+rail30 at tt the stage currents swung by about 100 nA from one window to
+the next. Presets taken from the end of free runs of 9,000 cycles at
+600 mV (tt and ss_cold) brought the stage currents of the first run from
+tens of nA to 1 to 4 nA, but rail30 at tt was still not resolved in eight
+rounds (`signoff sim signoff/cherect.toml rail30 --corner tt`, 11.7
+minutes). A search now ends after its first run when a held pre-bias or
+rung current moves by more than 1 nA between those windows, so that it
+does not spend its rounds on a transient. A 1,500-cycle copy of that first
+run settled with a time constant of about 150 cycles, to below 10 pA from
+one window to the next after 1,000 cycles (runs/held_settling.txt,
+section 7), so search runs of about 1,000 cycles at 600 mV should settle.
+Not fixed: clamp_hold, mult_delivers_30, lv_stress, prebias_headroom_high
+and dropout_reverse stay pending.

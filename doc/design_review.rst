@@ -140,10 +140,10 @@ budgets. Status says what covers each finding in the project now.
      - Test or run, status
    * - R11
      - The pre-bias cap of the first plan (at most 0.2 V, and 0.2 V below
-       the rectifier's |Vth| at ff_hot) allows 0.139 V at ss_cold, where the
+       the rectifier's \|Vth\| at ff_hot) allows 0.139 V at ss_cold, where the
        chain needs about 0.23 V for 0.4 uA.
      - blocks rail_current at ss_cold
-     - The pre-bias is held at least 0.2 V below the rectifier's own |Vth|
+     - The pre-bias is held at least 0.2 V below the rectifier's own \|Vth\|
        at each corner, at 200 mV and at 600 mV.
      - rail04 and rail30 print vth_v (a DC run of the rectifier device at
        the corner) and prebias_headroom_v. Rows built (prebias_headroom_low, prebias_headroom_high); no figure yet, because no balance of the first network is resolved (pending).
@@ -157,7 +157,7 @@ budgets. Status says what covers each finding in the project now.
        limits its own current.
      - One-stage source run at ss_cold (runs/prebias_source.txt), rail04 at
        every corner with each bracket printed, attempts in the design
-       failure notes. Open: three attempts under the revised rule are recorded (design failure notes 4.7, 4.8 and 4.10; runs/prebias_source.txt, runs/prebias_ladder.txt). The kept stage pumps each gate through a two-step ladder that ends at the stage's top, with limiters of the rectifier's own type; it reaches about 0.255 V unloaded at ss_cold, and its one-stage balance at 200 mV lies near 0.175 / 0.16 V at tt. Note 4.9 gives the analysis: a network of the rectifier's own device type in subthreshold gives nearly the same pre-bias at every corner. rail04's coupled search does not resolve yet (note 2.11), so the row stays pending.
+       failure notes. Open: three attempts under the revised rule are recorded (design failure notes 4.7, 4.8 and 4.10; runs/prebias_source.txt, runs/prebias_ladder.txt). The kept stage pumps each gate through a two-step ladder that ends at the stage's top, with limiters of the rectifier's own type; it reaches about 0.255 V unloaded at ss_cold, and its one-stage balance at 200 mV lies near 0.175 / 0.16 V at tt. Note 4.9 gives the analysis: a network of the rectifier's own device type in subthreshold gives nearly the same pre-bias at every corner. rail04's search with held stage nodes brings every held current at tt under 7.5 pA but brackets no balance (note 2.12); a free run from that point delivered 0.345 uA at tt, short of the row (note 4.11), so the row stays pending.
    * - R13
      - At ss_cold with the rail at 0.4 or 0.7 V the operating point fell
        back to a transient start and every .ic was ignored, so rail04 and
@@ -178,7 +178,7 @@ budgets. Status says what covers each finding in the project now.
        change fails, and the figure is taken at the worse end.
      - pytest of the search at 10 nS with noise from both sides, a case
        with no balance and one inside its noise; `make presets`
-       (runs/presets.txt). Built: search and pytest. `make presets` is built but not run yet, because no balance of the first network is resolved (pending).
+       (runs/presets.txt). Built: search and pytest (slopes of 10 and 300 nS from both sides, no balance, a rising slope, noise caught by a third run at the zeros; a synthetic chain of the measured tt Jacobian is a listed miss). `make presets` is built but not run yet, because no balance of the ladder stage is bracketed (pending).
    * - R15
      - The peak limiter took most of the charge current at 200 mV, and at
        large swing limiter and charging diode formed a DC path that made
@@ -203,7 +203,12 @@ budgets. Status says what covers each finding in the project now.
      - Per-corner presets, the two prebias decks side by side, the rail30
        replay beside its final run, a shorter whole run.
      - The README states the measured CI time of the run that its figures
-       come from. Open: about 28 minutes on 8 cores, above the 25 aimed at (README, section 4.1).
+       come from. Open: with the multiplier drawn and extracted, 68 minutes on
+       8 cores in the CI run of 7c2305e (71 on 329a732), above the 25 aimed at
+       (README, section 4.1). Searches that do not settle now end after their
+       first run, held benches level in short free runs before the final run,
+       whole starts 0.25 V under the rising threshold, and the two
+       configurations run side by side.
    * - R18
      - make test stopped on a missing pytest, numpy 2 was needed but not
        pinned, and make demo printed nothing for minutes and ended in a make
@@ -232,10 +237,10 @@ budgets. Status says what covers each finding in the project now.
      - A limiter that senses the pre-bias only gives more pre-bias at
        larger swing, so a flat 0.2 V cap at 600 mV also caps 200 mV.
      - blocks rail_current at ss_cold
-     - Per-corner limits against the rectifier's own |Vth|. The project's
+     - Per-corner limits against the rectifier's own \|Vth\|. The project's
        rows prebias_limit_low and prebias_limit_high (at most 0.2 V, once
        met) were replaced by prebias_headroom_low and
-       prebias_headroom_high (|Vth| less the largest pre-bias at least
+       prebias_headroom_high (\|Vth\| less the largest pre-bias at least
        0.2 V), because the flat cap is the rule that this finding shows to
        block the main row.
      - rail04 and rail30 print prebias_headroom_v at every corner.
@@ -249,7 +254,7 @@ budgets. Status says what covers each finding in the project now.
        and a held current below 10 pA at the final preset in place of the
        drift check.
      - rail04 and rail30 print held_pa and fail at 10 pA; runs/presets.txt.
-       Built in the bench: held_pa fails at 10 pA, and pytest covers the search at 10 and 300 nS. The designed limiter current is not in the circuit yet (see R12). Under the scaling of note 4.9, 0.3 nA at ss_cold means about 0.2 uA a network at ff_hot. Behind 1 MOhm the 240-cycle search runs read about 60% of the settled held current, so the holds are now 100 kOhm in 400-cycle runs (design failure note 2.11).
+       Built in the bench: held_pa fails at 10 pA, and pytest covers the search at 10 and 300 nS. The designed limiter current is not in the circuit yet (see R12). Under the scaling of note 4.9, 0.3 nA at ss_cold means about 0.2 uA a network at ff_hot. Behind 1 MOhm the 240-cycle search runs read about 60% of the settled held current, and with the stage nodes let go even 400-cycle runs read transients of up to 280 pA, so the stage nodes are now held as well and a 300-cycle run settles to about 1 pA (design failure notes 2.11 and 2.12, runs/held_settling.txt).
    * - R23
      - rail30 built the macro from its blocks, so a broken clamp pin in the
        product went unseen.

@@ -2,8 +2,6 @@
 * cherect.spice           harvester macro top level
 * ---------------------------------------------------------------------------
 
-.include mult.spice
-
 .subckt cherect rfin vstore vload pg pd vss
 xmult   rfin vstore vss mult
 

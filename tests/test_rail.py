@@ -33,6 +33,26 @@ def write(tmp_path, text):
     return path
 
 
+def held_run(tmp_path, drift):
+    """A held run of the test deck whose pa1 current is 5 pA plus drift amperes a cycle."""
+    deck = rail.read_deck(write(tmp_path, DECK))
+    deck.follows = []
+    period = 1 / deck.frequency
+    time = np.linspace(0, 300 * period, 300 * 50 + 1)
+    vectors = {"time": time, "v(rfin)": 0.2 * np.sin(2 * np.pi * deck.frequency * time),
+               "i(vhold_pa1)": 5e-12 + drift * time / period}
+    return deck, rail.examine(deck, {}, vectors, rail.SHORT_WINDOW, held=True)
+
+
+@pytest.mark.parametrize("drift, fails", [(0.0, False), (5e-12, False), (20e-12, True)])
+def test_start_run_that_has_not_settled_is_found(tmp_path, drift, fails):
+    deck, run = held_run(tmp_path, drift)
+    worst, change = rail.unsettled(deck, run)
+    assert worst == "pa1"
+    assert change == pytest.approx(drift * rail.SHORT_WINDOW, rel=1e-3, abs=1e-15)
+    assert (change > rail.SETTLE_LIMIT) == fails
+
+
 # ---------------------------------------------------------------------------
 # Deck reading
 # ---------------------------------------------------------------------------
@@ -130,24 +150,35 @@ def _noisy(conductance, balance, noise, seed):
     return currents
 
 
+def _rounds(measure):
+    """measure_many for find_balance that counts its rounds."""
+    rounds = []
+
+    def many(trials):
+        rounds.append(len(trials))
+        return [measure(trial) for trial in trials]
+    return many, rounds
+
+
 @pytest.mark.parametrize("offset", [-0.05, -0.0004, 0.0003, 0.05])
 def test_balance_bracketed_from_either_side(offset):
     balance = {"pa1": 0.2312, "pb1": 0.1877}
     start = {name: volts + offset for name, volts in balance.items()}
-    found = rail.find_balance(start, _noisy(10e-9, balance, 1e-12, 7))
+    found = rail.find_balance(start, _noisy(10e-9, balance, 0.2e-12, 7))
     for name, volts in balance.items():
         low, high = found[name].end("low"), found[name].end("high")
-        assert high - low <= rail.RESOLUTION * 1.001
-        assert low - 0.0002 <= volts <= high + 0.0002
+        assert 0 < high - low <= rail.RESOLUTION * 1.001
+        assert low <= volts <= high
+        assert found[name].end_current("low") > 0 > found[name].end_current("high")
         assert abs(found[name].end_current("low")) < rail.HELD_LIMIT
 
 
-def test_balance_near_its_preset_ends_in_two_runs():
+def test_balance_near_its_preset_ends_in_three_rounds():
+    """The Jacobian runs beside the base run, the bracket runs and the run at the zeros side by side, then the run at the final preset."""
     balance = {"pa1": 0.2312}
-    calls = []
-    measure = _noisy(10e-9, balance, 0.5e-12, 3)
-    found = rail.find_balance({"pa1": 0.2309}, lambda values: calls.append(1) or measure(values))
-    assert len(calls) == 2 and found["pa1"].resolved()
+    many, rounds = _rounds(_noisy(10e-9, balance, 0.2e-12, 3))
+    found = rail.find_balance({"pa1": 0.2309}, None, measure_many=many)
+    assert rounds == [2, 3, 1] and found["pa1"].resolved()
 
 
 def test_balance_worse_end_follows_the_row():
@@ -159,100 +190,132 @@ def test_balance_worse_end_follows_the_row():
 
 
 @pytest.mark.parametrize("worse", ["low", "high"])
-def test_steep_balance_is_refined_below_the_held_limit(worse):
-    """At 300 nS a 1 mV bracket passes up to 300 pA, so the worse end is moved in until it passes under 10 pA."""
+def test_steep_balance_ends_below_the_held_limit(worse):
+    """At 300 nS a 1 mV bracket would pass up to 300 pA, so the ends stand closer to the zero."""
     balance = {"pa1": 0.0712}
     found = rail.find_balance({"pa1": 0.0700}, _noisy(300e-9, balance, 0.5e-12, 11), worse=worse)
     assert abs(found["pa1"].end_current()) < rail.HELD_LIMIT
     assert abs(found["pa1"].end() - balance["pa1"]) < 0.1e-3
 
 
-def test_no_balance_fails():
+def test_rising_current_has_no_stable_balance():
     def currents(values):
         return {name: 40e-12 + 1e-9 * volts for name, volts in values.items()}
-    with pytest.raises(rail.RailError, match="no sign change"):
-        rail.find_balance({"pa1": 0.2}, currents)
+    with pytest.raises(rail.RailError, match="no stable balance"):
+        rail.find_balance({"pa1": 0.0}, currents)
 
 
-def test_balance_lost_in_noise_fails():
-    with pytest.raises(rail.RailError, match="inside the noise"):
-        rail.find_balance({"pa1": 0.2}, _noisy(0.01e-9, {"pa1": 0.21}, 20e-12, 7), runs=6)
+def test_current_that_never_moves_has_no_balance():
+    with pytest.raises(rail.RailError, match="do not move with their holds"):
+        rail.find_balance({"pa1": 0.2}, lambda values: {"pa1": 40e-12})
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: a sign change inside the noise is caught only where three or more "
-                                       "points fall near the bracket, and this seeded case brackets in two runs")
-def test_balance_lost_in_noise_in_two_runs_fails():
+@pytest.mark.parametrize("seed", [5, 7])
+def test_balance_lost_in_noise_fails(seed):
     with pytest.raises(rail.RailError):
-        rail.find_balance({"pa1": 0.2}, _noisy(0.01e-9, {"pa1": 0.21}, 20e-12, 5), runs=6)
+        rail.find_balance({"pa1": 0.2}, _noisy(0.01e-9, {"pa1": 0.21}, 20e-12, seed), runs=6)
 
 
-STAGE = 1e-9 * np.array([[-30.0,  12.0, -18.0],
-                         [ -8.0, -15.0,  10.0],
-                         [ 20.0, -25.0, -40.0]])
+@pytest.mark.parametrize("seed", range(6))
+def test_bracket_inside_the_noise_fails(seed):
+    """A 3 nS slope with 5 pA of noise: the bracket's ends swing the wrong way, or the run at the zeros falls off their line."""
+    with pytest.raises(rail.RailError, match="inside the noise|no stable balance"):
+        rail.find_balance({"pa1": 0.2}, _noisy(3e-9, {"pa1": 0.2003}, 5e-12, seed))
 
 
-def _coupled_chain(seed, noise=2e-12, flat=None):
-    """Four like stages of pa, pb and wa, a tenth coupled between stages, with presets 5 to 30 mV off.
+def test_probe_groups_keep_three_stages_apart():
+    names = ["pa1", "pa2", "pa3", "pa4", "n1", "n2", "n3", "emf"]
+    assert rail.probe_groups(names) == [["pa1", "pa4"], ["pa2"], ["pa3"], ["n1"], ["n2"], ["n3"], ["emf"]]
 
-    flat, if given, is the index of a node whose current never changes sign.
-    """
+
+# A chain of four stages as the Jacobian of rail04's first search round at
+# tt found it (runs/held_settling.txt), in nS, averaged over the stages and
+# rounded: within a stage, the pre-bias holds pa, pb, wa and the pumping
+# node p; between stages, the stage nodes n. Stage k has n(k-1) below it
+# and n(k) above it; n0 is ground and n4 the held rail.
+KINDS = ("pa", "pb", "wa")
+WITHIN = np.array([[-7.1, 2.8, 0.0], [3.1, -11.8, 7.6], [1.3, 5.0, -14.5]])
+FROM_P, FROM_LOW, FROM_HIGH = np.array([-0.6, -7.8, 9.4]), np.array([-2.9, -1.2, 1.7]), np.array([-5.4, 7.0, -7.8])
+P_FROM = np.array([10827.0, -8617.0, 16.0])
+HIGH_FROM, LOW_FROM = np.array([1532.0, 7129.0, -12.0]), np.array([-8733.0, -1280.0, 0.0])
+
+
+def _held_chain(seed, noise=0.2e-12, stage_noise=20e-12, off=20e-3, curve=10.0):
+    """Held currents of the chain about seeded balances, with a curvature that grows each slope away from them."""
     generator = np.random.default_rng(seed)
-    names = [f"{kind}{stage}" for stage in range(1, 5) for kind in ("pa", "pb", "wa")]
-    diagonal = np.abs(np.tile(np.diag(STAGE), 4))
-    between = generator.uniform(-0.1, 0.1, (12, 12)) * diagonal[:, None] * np.kron(1 - np.eye(4), np.ones((3, 3)))
-    conductance = np.kron(np.eye(4), STAGE) + between
-    balance = generator.uniform(0.05, 0.25, 12)
-    start = balance + generator.uniform(5e-3, 30e-3, 12) * generator.choice([-1.0, 1.0], 12)
+    names = [f"{kind}{stage}" for stage in range(1, 5) for kind in KINDS] + [f"p{s}" for s in range(1, 5)] \
+        + [f"n{s}" for s in range(1, 4)]
+    index = {name: position for position, name in enumerate(names)}
+    matrix = np.zeros((len(names), len(names)))
+
+    def put(row, column, value):
+        if row in index and column in index:
+            matrix[index[row], index[column]] = value * 1e-9 * generator.uniform(0.8, 1.2)
+    for stage in range(1, 5):
+        low, high = f"n{stage - 1}", f"n{stage}"
+        for a, kind in enumerate(KINDS):
+            for b, other in enumerate(KINDS):
+                put(f"{kind}{stage}", f"{other}{stage}", WITHIN[a, b])
+            put(f"{kind}{stage}", f"p{stage}", FROM_P[a])
+            put(f"{kind}{stage}", low, FROM_LOW[a])
+            put(f"{kind}{stage}", high, FROM_HIGH[a])
+            put(f"p{stage}", f"{kind}{stage}", P_FROM[a])
+            put(high, f"{kind}{stage}", HIGH_FROM[a])
+            put(low, f"{kind}{stage}", LOW_FROM[a])
+        put(f"p{stage}", f"p{stage}", -28471.0)
+        put(f"p{stage}", low, 11913.0)
+        put(f"p{stage}", high, 8241.0)
+        put(high, f"p{stage}", 8297.0)
+        put(low, f"p{stage}", 11770.0)
+    for stage in range(1, 4):
+        put(f"n{stage}", f"n{stage}", -24256.0)
+        put(f"n{stage}", f"n{stage + 1}", 1295.0)
+        put(f"n{stage}", f"n{stage - 1}", 1310.0)
+    stage_names = {name for name in names if name[0] in "pn" and name[1].isdigit()}
+    prebias = np.array([name not in stage_names for name in names])
+    balance = generator.uniform(0.05, 0.25, len(names))
+    start = balance + generator.uniform(off / 3, off, len(names)) * generator.choice([-1.0, 1.0], len(names))
 
     def currents(values):
         error = np.array([values[name] for name in names]) - balance
-        amps = conductance @ error - 2e-6 * error ** 3 + noise * generator.standard_normal(12)
-        if flat is not None:
-            amps[flat] = 40e-12 + 1e-9 * abs(error[flat])
+        amps = matrix @ (error + curve * error * np.abs(error))
+        amps += np.where(prebias, noise, stage_noise) * generator.standard_normal(len(names))
         return dict(zip(names, amps))
-    return dict(zip(names, start)), dict(zip(names, balance)), currents
+    return dict(zip(names, start)), dict(zip(names, balance)), currents, stage_names
 
 
-def test_holds_grouped_by_stage():
-    assert rail.stages(["pa2", "pb2", "wa2", "pa1", "vtune"]) == [{"pa": "pa2", "pb": "pb2", "wa": "wa2"},
-                                                                 {"pa": "pa1"}, {"vtune": "vtune"}]
-
-
+@pytest.mark.xfail(strict=True, reason="listed miss: the chain of the measured Jacobian, 20 mV off, needs more "
+                                       "rounds than the search makes; one seed of six resolved in 19 rounds and 134 runs")
+@pytest.mark.parametrize("seed", [0, 1, 2])
 @pytest.mark.parametrize("worse", ["low", "high"])
-def test_coupled_chain_resolves_near_its_balance(worse):
-    start, balance, currents = _coupled_chain(1)
-    calls = []
-    found = rail.find_balance(start, lambda values: calls.append(1) or currents(values), worse=worse)
-    assert len(calls) <= 8
+def test_held_chain_resolves(seed, worse):
+    start, balance, currents, stage = _held_chain(seed)
+    many, rounds = _rounds(currents)
+    found = rail.find_balance(start, None, worse=worse, stage=stage, measure_many=many)
+    assert len(rounds) <= rail.SEARCH_RUNS
     for name, volts in balance.items():
         assert found[name].resolved()
-        assert abs(found[name].end() - volts) < 1e-3
-        assert abs(found[name].end_current()) < rail.HELD_LIMIT
+        if name not in stage:
+            low, high = found[name].end("low"), found[name].end("high")
+            assert low <= volts <= high and high - low <= rail.RESOLUTION * 1.001
+            assert abs(found[name].end_current()) < rail.HELD_LIMIT
 
 
-def test_coupled_chain_defeats_the_single_node_step():
-    """Names without digits make every hold a group of its own, which steps on its own slope."""
-    start, _, currents = _coupled_chain(1)
-    plain = {name: name[:-1] + "abcd"[int(name[-1]) - 1] for name in start}
-    numbered = {value: key for key, value in plain.items()}
+def test_held_chain_with_a_node_that_never_changes_sign_fails():
+    start, _, currents, stage = _held_chain(1)
 
-    def measure(values):
-        found = currents({numbered[name]: volts for name, volts in values.items()})
-        return {plain[name]: amps for name, amps in found.items()}
+    def flat(values):
+        found = currents(values)
+        found["pb2"] = 40e-12 + 1e-9 * abs(values["pb2"] - 0.1)
+        return found
     with pytest.raises(rail.RailError):
-        rail.find_balance({plain[name]: volts for name, volts in start.items()}, measure, runs=rail.SEARCH_RUNS)
+        rail.find_balance(start, flat, stage=stage)
 
 
-def test_coupled_chain_without_balance_fails():
-    start, _, currents = _coupled_chain(1, flat=4)
-    with pytest.raises(rail.RailError, match="pb2: no sign change"):
-        rail.find_balance(start, currents)
-
-
-def test_coupled_chain_lost_in_noise_fails():
-    start, _, currents = _coupled_chain(1, noise=30e-12)
-    with pytest.raises(rail.RailError, match="inside the noise"):
-        rail.find_balance(start, currents)
+def test_held_chain_lost_in_noise_fails():
+    start, _, currents, stage = _held_chain(1, noise=5e-12)
+    with pytest.raises(rail.RailError):
+        rail.find_balance(start, currents, stage=stage)
 
 
 # ---------------------------------------------------------------------------
