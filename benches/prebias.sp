@@ -39,6 +39,10 @@ vrail vout 0    {rail}
 *@ carrier  rfin  0.2  900meg
 *@ emf      emf   50
 *@ worse    low
+* start of the search: a search at tt of 40 rounds, resolved in 21
+*@ preset   tt      pa1=0.167048 pa2=0.166544 pa3=0.16786 pa4=0.171419 pb1=0.143885 pb2=0.136286 pb3=0.1428
+*@ preset   tt      pb4=0.162562 wa1=0.0401088 wa2=0.0473718 wa3=0.0398171 wa4=0.0168609 p1=0.0734039 p2=0.164115
+*@ preset   tt      p3=0.238512 p4=0.33109 n1=0.110333 n2=0.190222 n3=0.27532 emf=0.0963591
 *@ hold     pa1   xdut.x1.p        xdut.x1.ga       prebias
 *@ hold     pa2   xdut.x2.p        xdut.x2.ga       prebias
 *@ hold     pa3   xdut.x3.p        xdut.x3.ga       prebias

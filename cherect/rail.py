@@ -25,9 +25,9 @@
 #   *@ efficiency NAME MEAN PARAM                  MEAN x PARAM volts over pin power, in %
 #   *@ vth        MODEL W L NG                     |Vth| of a PMOS by a DC run, printed
 #
-# A hold puts a source of PARAM volts, behind 25 kOhm, between its two
-# nodes in the search runs, and reads that source's branch current. The
-# steady state of the node is where that current changes sign, which is
+# A hold puts a source of PARAM volts, behind 25 kOhm and 100 uH, between
+# its two nodes in the search runs, and reads that source's branch current.
+# The steady state of the node is where that current changes sign, which is
 # bracketed to 1 mV; the final run has no such source and starts each node
 # at the end of its bracket that the deck names worse. A stage hold puts
 # NODE at PARAM volts to ground, behind 10 kOhm and a 100 uH choke, so that
@@ -80,8 +80,13 @@ STAGE_OHMS = 10e3
 STAGE_HENRIES = 100e-6
 SEARCH_WORKERS = 4
 SEARCH_ABSTOL = 1e-14
-# the truncation error may then never cut a step below the cap (see simulate)
-SEARCH_TRTOL = 100
+# a held pA flows through 25 kOhm as a few uV, inside the default
+# convergence tolerances of the node voltages
+SEARCH_RELTOL = 1e-5
+SEARCH_VNTOL = 1e-9
+# the truncation error may then never cut a step below the cap (see
+# simulate); its bound scales with trtol x reltol, 100 x 1e-4 as before
+SEARCH_TRTOL = 1e3
 SEARCH_RUNS = 8
 RESOLUTION = 1e-3
 HOLD_STEP = 0.05
@@ -133,7 +138,7 @@ class Hold:
         return f"v({self.minus})" if self.stage else f"v({self.plus})-v({self.minus})"
 
     def lines(self):
-        """The hold's source and resistor in a search run; a stage hold also has a choke."""
+        """The hold's source, resistor and choke in a search run."""
         if self.stage:
             # to ground, through a choke far above the node's impedance at the
             # carrier, so that a pumping node keeps its swing
@@ -141,7 +146,8 @@ class Hold:
                     f"r{self.source[1:]} {self.source}_n {self.source}_m {STAGE_OHMS:g}",
                     f"l{self.source[1:]} {self.source}_m {self.minus} {STAGE_HENRIES:g}"]
         return [f"{self.source} {self.plus} {self.source}_n {{{self.param}}}",
-                f"r{self.source[1:]} {self.source}_n {self.minus} {HOLD_OHMS:g}"]
+                f"r{self.source[1:]} {self.source}_n {self.source}_m {HOLD_OHMS:g}",
+                f"l{self.source[1:]} {self.source}_m {self.minus} {STAGE_HENRIES:g}"]
 
 
 @dataclass
@@ -459,17 +465,17 @@ def simulate(deck, values, cycles, name, folder=None, held=False, tmax=None, ste
     body = [f"* {deck.path.name} run {name}", f".include {header.resolve()}", f".include {netlist.resolve()}"]
     body += deck.lines
     if held:
-        # Each pre-bias hold feeds its node through a resistor beside the
-        # node's coupling capacitor, far above its impedance at the carrier,
-        # so the held node keeps the same swing as when it is let go, and
-        # only its average is held.
+        # Each pre-bias hold feeds its node through a resistor and a choke
+        # beside the node's coupling capacitor, far above its impedance at
+        # the carrier, so the held node keeps the same swing as when it is
+        # let go, and only its average is held.
         for hold in deck.holds:
             body += hold.lines()
         # Every step must sit at the cap, so that all search runs share one
         # time grid. At the default trtol the error estimate now and then
         # shortens a step, which moves the grid's phase against the carrier
         # and every held current by up to 10 pA (runs/held_settling.txt).
-        body.append(f".option abstol={SEARCH_ABSTOL:g} trtol={SEARCH_TRTOL:g}")
+        body.append(f".option abstol={SEARCH_ABSTOL:g} trtol={SEARCH_TRTOL:g} reltol={SEARCH_RELTOL:g} vntol={SEARCH_VNTOL:g}")
     body.append(".param " + " ".join(f"{key}={value:.9g}" for key, value in values.items()))
     # ngspice forgets one of several twice-defined parameters unless more follow
     body.append(".param " + " ".join(f"rail_spare{index}=0" for index in range(20)))
@@ -610,7 +616,7 @@ BRACKET_READY = 10e-12    # largest pre-bias current at which the brackets begin
 LM_START      = 1e-3      # damping of the first step (Levenberg-Marquardt)
 BAND          = 1         # stages on either side whose holds move a current
 BRACKET_WIDTH = 0.9       # widest bracket, as a share of the resolution
-BROYDEN_STEP  = 2e-3      # smallest pre-bias step that updates the Jacobian
+BROYDEN_STEP  = 0.2e-3    # smallest pre-bias step that updates the Jacobian
 REPROBE       = 10e-3     # pre-bias step from the last Jacobian runs that calls for new ones
 SYSTEM_CONDITION = 1e6
 

@@ -357,6 +357,22 @@ were also refreshed to the drawn core's balance and EMF at each corner,
 and the free level runs before each held bench's final run (section 4 of
 the README) end most searches without a second final run.
 
+2.17 Held currents inside the solver's tolerance
+------------------------------------------------
+
+The prebias search at tt stopped at 10 to 45 pA in eight rounds, and in
+40. Its runs were settled, but at the header's reltol of 1e-4 the node
+voltages converge only to about 10 uV, which through a 25 kOhm hold is
+hundreds of pA. Each search run showed one step of 15 to 35 pA in every
+held current at a moment that depended on its start, so two runs 0.5 mV
+apart read 27 pA apart. The search runs now use reltol 1e-5 and vntol
+1 nV, with trtol raised by the same factor so that every step stays at
+the cap. Each pre-bias hold also has a 100 uH choke, because 25 kOhm alone
+carried 1.1 uA of the carrier and moved the held currents by up to 26 pA
+against the node let go. The held currents then hold to 0.1 pA, and the
+prebias search resolves in three rounds from its preset (runs/
+held_settling.txt, section 8).
+
 3. Clamp
 ========
 
