@@ -39,10 +39,11 @@ vrail vout 0    {rail}
 *@ carrier  rfin  0.2  900meg
 *@ emf      emf   50
 *@ worse    low
-* start of the search: a search at tt of 40 rounds, resolved in 21
-*@ preset   tt      pa1=0.167048 pa2=0.166544 pa3=0.16786 pa4=0.171419 pb1=0.143885 pb2=0.136286 pb3=0.1428
-*@ preset   tt      pb4=0.162562 wa1=0.0401088 wa2=0.0473718 wa3=0.0398171 wa4=0.0168609 p1=0.0734039 p2=0.164115
-*@ preset   tt      p3=0.238512 p4=0.33109 n1=0.110333 n2=0.190222 n3=0.27532 emf=0.0963591
+* start of the search: the balance of a search at tt that resolved in 3 rounds
+*@ preset   tt      pa1=0.166744 pa2=0.166277 pa3=0.167675 pa4=0.171245 pb1=0.143204 pb2=0.135732 pb3=0.142875
+*@ preset   tt      pb4=0.162677 wa1=0.0399543 wa2=0.0472029 wa3=0.0395538 wa4=0.0166202 p1=0.0733796 p2=0.163782
+*@ preset   tt      p3=0.237997 p4=0.330856 n1=0.110007 n2=0.189666 n3=0.275038 emf=0.0963219
+*@ slopes   prebias.slopes.json
 *@ hold     pa1   xdut.x1.p        xdut.x1.ga       prebias
 *@ hold     pa2   xdut.x2.p        xdut.x2.ga       prebias
 *@ hold     pa3   xdut.x3.p        xdut.x3.ga       prebias

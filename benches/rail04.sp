@@ -41,18 +41,21 @@ ctag  vload 0     2p
 *@ emf      emf   50
 *@ pin      vpin
 *@ worse    low
-* tt and ff_hot start at the balances that core04 bracketed on the drawn
-* core, ss_cold at its unresolved search's best point; the search then
-* brackets this deck's own balance
-*@ preset   tt      pa1=0.15745 pa2=0.157451 pa3=0.159659 pa4=0.164429 pb1=0.137784 pb2=0.130268 pb3=0.137884
-*@ preset   tt      pb4=0.157371 wa1=0.0354324 wa2=0.0431585 wa3=0.0351329 wa4=0.0111145 p1=0.073357 p2=0.162592
-*@ preset   tt      p3=0.235083 p4=0.32787 n1=0.111129 n2=0.189406 n3=0.273801 emf=0.018404
+* tt and ff_hot start at the balances that this deck bracketed on the drawn
+* core, ss_cold at an unresolved search's best point; the search then
+* brackets the balance again from there
+*@ preset   tt      pa1=0.156415 pa2=0.156571 pa3=0.159134 pa4=0.164312 pb1=0.137126 pb2=0.129546 pb3=0.13787
+*@ preset   tt      pb4=0.157499 wa1=0.0350324 wa2=0.0427004 wa3=0.0345909 wa4=0.0107339 p1=0.0729339 p2=0.161803
+*@ preset   tt      p3=0.234153 p4=0.327526 n1=0.110594 n2=0.188484 n3=0.273232 emf=0.0177215
 *@ preset   ss_cold pa1=0.16053 pa2=0.15744 pa3=0.1587 pa4=0.16597 pb1=0.15076 pb2=0.14181 pb3=0.14602
 *@ preset   ss_cold pb4=0.14984 wa1=0.04678 wa2=0.053 wa3=0.04106 wa4=0.01195 p1=0.07282 p2=0.16591
 *@ preset   ss_cold p3=0.2406 p4=0.33599 n1=0.11662 n2=0.19729 n3=0.28196 emf=0.04713
-*@ preset   ff_hot  pa1=0.136151 pa2=0.13542 pa3=0.138253 pa4=0.145393 pb1=0.122674 pb2=0.115809 pb3=0.123846
-*@ preset   ff_hot  pb4=0.145159 wa1=0.0255014 wa2=0.0319275 wa3=0.0244129 wa4=0.00224473 p1=0.0706436 p2=0.159378
-*@ preset   ff_hot  p3=0.232849 p4=0.326258 n1=0.111278 n2=0.190498 n3=0.275166 emf=0.0612844
+*@ preset   ff_hot  pa1=0.136081 pa2=0.135346 pa3=0.138184 pa4=0.145345 pb1=0.122631 pb2=0.115757 pb3=0.1238
+*@ preset   ff_hot  pb4=0.145131 wa1=0.0254704 wa2=0.0318891 wa3=0.024384 wa4=0.00223418 p1=0.0706267 p2=0.159369
+*@ preset   ff_hot  p3=0.23284 p4=0.326265 n1=0.111275 n2=0.190507 n3=0.275168 emf=0.0605171
+* rail04 and core04 drive the same chain into 0.4 V, so they share the
+* search's stored slopes
+*@ slopes   chain04.slopes.json
 *@ efficiency eff_pct iout_ua rail
 *@ vth      sg13_lv_pmos 128u 0.2u 16
 *@ hold     pa1   xdut.xmult.x1.p  xdut.xmult.x1.ga prebias

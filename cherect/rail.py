@@ -24,6 +24,7 @@
 #   *@ stress     NAME NODE NODE ...               largest voltage across nodes
 #   *@ efficiency NAME MEAN PARAM                  MEAN x PARAM volts over pin power, in %
 #   *@ vth        MODEL W L NG                     |Vth| of a PMOS by a DC run, printed
+#   *@ slopes     FILE                             stored Jacobians of the search, by corner
 #
 # A hold puts a source of PARAM volts, behind 25 kOhm and 100 uH, between
 # its two nodes in the search runs, and reads that source's branch current.
@@ -42,9 +43,19 @@
 # v(x1.p)-v(x1.ga) or 1e9*i(vclamp)+1e9*i(vmult). CHERECT_PRESET_SHIFT moves
 # every pre-bias preset by that many volts, so that make presets can show
 # that the figures do not follow the presets.
+#
+# A search probes the Jacobian of its held currents in one run a group of
+# holds, 16 runs for the four-stage chain, which is about half of a search
+# that starts at its balance. The slopes file (JSON, beside the deck) keeps
+# the last probed Jacobian of each corner, written by every search that
+# probed into its run folder as TAG_slopes.json and merged with --keep-slopes. A search
+# at a corner that the file holds, with the same held names, starts from it
+# and probes again only once it has moved REPROBE from its start. The slopes
+# only steer the steps: every balance is still bracketed by its own runs.
 
 import argparse
 import ast
+import json
 import math
 import operator
 import os
@@ -170,6 +181,7 @@ class Deck:
     presets: dict = field(default_factory=dict)
     starts: list = field(default_factory=list)
     vth: tuple = ()
+    slopes: Path = None
 
 
 def number(text):
@@ -295,6 +307,8 @@ def _directive(deck, words, line):
             deck.efficiencies.append((words[1], words[2], words[3].lower()))
         elif kind == "vth":
             deck.vth = (words[1], words[2], words[3], words[4])
+        elif kind == "slopes":
+            deck.slopes = deck.path.resolve().parent / words[1]
         else:
             raise RailError(f"{deck.path}: unknown directive {line!r}")
     except IndexError:
@@ -765,7 +779,7 @@ def _solve(jacobian, amps, names):
 
 
 def find_balance(start, measure_currents, first=None, worse="low", runs=SEARCH_RUNS, resolution=RESOLUTION,
-                 report=None, stage=(), measure_many=None, carrier=None):
+                 report=None, stage=(), measure_many=None, carrier=None, slopes=None, probes=None):
     """Held values at which every held node's current is bracketed; returns a Balance for each name.
 
     measure_currents takes held values and returns the held currents of one
@@ -775,6 +789,9 @@ def find_balance(start, measure_currents, first=None, worse="low", runs=SEARCH_R
     balanced to STAGE_LIMIT and not bracketed. carrier names the stage
     unknown whose residual is the carrier's level (see probed_jacobian).
     runs counts rounds, each one run or one set of runs side by side.
+    slopes, if given, is a stored Jacobian in the order of start, which takes
+    the place of the first probe runs; each probed Jacobian is appended to
+    the list probes, if given.
     """
     names = list(start)
     stage = set(stage)
@@ -806,8 +823,11 @@ def find_balance(start, measure_currents, first=None, worse="low", runs=SEARCH_R
         if amps is None:
             amps, results = results[0], results[1:]
         base = dict(zip(names, amps))
-        return amps, probed_jacobian(names, base, [(step, dict(zip(names, result)))
-                                                   for step, result in zip(steps, results)], carrier)
+        found = probed_jacobian(names, base, [(step, dict(zip(names, result)))
+                                              for step, result in zip(steps, results)], carrier)
+        if probes is not None:
+            probes.append(found)
+        return amps, found
 
     sign = 1.0 if worse == "low" else -1.0
     index = {name: position for position, name in enumerate(names)}
@@ -826,7 +846,13 @@ def find_balance(start, measure_currents, first=None, worse="low", runs=SEARCH_R
     if first is not None:
         for name, volts in zip(names, x):
             balances[name].add(volts, first[name])
-    amps, jacobian = probed(x, None if first is None else vector(first))
+    if slopes is None:
+        amps, jacobian = probed(x, None if first is None else vector(first))
+    else:
+        jacobian = np.array(slopes, dtype=float)
+        if jacobian.shape != (len(names), len(names)) or not np.all(np.isfinite(jacobian)):
+            raise RailError(f"the stored slopes are not a finite {len(names)} x {len(names)} Jacobian")
+        amps = vector(first) if first is not None else measured([x])[0]
     probed_at = x
     _solve(jacobian, np.ones(len(names)), names)
 
@@ -966,6 +992,78 @@ def _broyden(jacobian, step, change, prebias):
     return jacobian + np.outer(change - jacobian @ step, step) / float(step @ step)
 
 
+
+# ---------------------------------------------------------------------------
+# Stored slopes
+# ---------------------------------------------------------------------------
+
+SLOPES_GENERATOR = ("Generated file: each corner's Jacobian was probed by a search of python3 -m cherect.rail "
+                    "(resolved says whether that search ended at a balance) and merged here with "
+                    "python3 -m cherect.rail --keep-slopes.")
+
+
+def _slopes_text(data):
+    """JSON with one line for the names and one for each row of a Jacobian, in A/V."""
+    lines = ["{", f' "generator": {json.dumps(data["generator"])},', ' "corners": {']
+    corners = list(data["corners"].items())
+    for number, (corner, entry) in enumerate(corners):
+        rows = [" [" + ", ".join(f"{value:.6e}" for value in row) + "]" for row in entry["jacobian"]]
+        lines += [f'  {json.dumps(corner)}: {{', f'   "deck": {json.dumps(entry["deck"])},',
+                  f'   "resolved": {json.dumps(bool(entry.get("resolved", True)))},',
+                  f'   "names": {json.dumps(entry["names"])},', '   "jacobian": [']
+        lines += [f"   {row}," for row in rows[:-1]] + [f"   {rows[-1]}"]
+        lines += ["   ]", "  }" + ("," if number < len(corners) - 1 else "")]
+    lines += [" }", "}"]
+    return "\n".join(lines) + "\n"
+
+
+def read_slopes(path):
+    try:
+        data = json.loads(Path(path).read_text())
+    except (OSError, json.JSONDecodeError) as error:
+        raise RailError(f"{path}: cannot read the slopes file ({error})") from None
+    corners = data.get("corners") if isinstance(data, dict) else None
+    if not isinstance(corners, dict):
+        raise RailError(f"{path}: the slopes file has no 'corners' table")
+    for corner, entry in corners.items():
+        names, matrix = entry.get("names"), np.array(entry.get("jacobian", []), dtype=float)
+        if not names or matrix.shape != (len(names), len(names)) or not np.all(np.isfinite(matrix)):
+            raise RailError(f"{path}: the slopes of {corner} are not a finite square matrix over their names")
+    return data
+
+
+def stored_slopes(deck, corner, names):
+    """The deck's stored Jacobian at this corner, in the order of names, or None where it holds none for them."""
+    if deck.slopes is None:
+        return None
+    entry = read_slopes(deck.slopes)["corners"].get(corner)
+    if entry is None:
+        return None
+    if sorted(entry["names"]) != sorted(names):
+        print(f"{deck.path.stem}: the stored slopes of {corner} are for other holds, so the search probes its own",
+              file=sys.stderr)
+        return None
+    order = [entry["names"].index(name) for name in names]
+    return np.array(entry["jacobian"], dtype=float)[np.ix_(order, order)]
+
+
+def write_slopes(path, deck, corner, names, jacobian, resolved=True):
+    data = {"generator": SLOPES_GENERATOR,
+            "corners": {corner: {"deck": deck.path.name, "resolved": bool(resolved), "names": list(names),
+                                 "jacobian": [[float(value) for value in row] for row in jacobian]}}}
+    Path(path).write_text(_slopes_text(data))
+
+
+def keep_slopes(found, target):
+    """Merge the corners of a run's slopes file into a deck's slopes file."""
+    new = read_slopes(found)
+    old = read_slopes(target) if Path(target).is_file() else {"corners": {}}
+    corners = old["corners"] | new["corners"]
+    data = {"generator": SLOPES_GENERATOR, "corners": {corner: corners[corner] for corner in sorted(corners)}}
+    Path(target).write_text(_slopes_text(data))
+    return sorted(new["corners"])
+
+
 def level(deck, folder=None, tag=None, cycles=FINAL_CYCLES, window=FINAL_WINDOW, steps=None, alongside=None):
     """Level the carrier, bracket the held nodes in short runs, then make the final run.
 
@@ -1053,8 +1151,18 @@ def level(deck, folder=None, tag=None, cycles=FINAL_CYCLES, window=FINAL_WINDOW,
                 break
             history.append((values[deck.emf], run.amplitude))
             values[deck.emf] = start[deck.emf] = _next_emf(history, deck.amplitude)
-        balances = find_balance(start, None, first, deck.worse, report=report, stage=stage | {deck.emf},
-                                measure_many=measure_many, carrier=deck.emf)
+        stored, probes = stored_slopes(deck, corner or "-", list(start)), []
+        if stored is not None:
+            print(f"{tag}: the search starts from the stored slopes of {corner}", file=sys.stderr)
+        resolved = False
+        try:
+            balances = find_balance(start, None, first, deck.worse, report=report, stage=stage | {deck.emf},
+                                    measure_many=measure_many, carrier=deck.emf, slopes=stored, probes=probes)
+            resolved = True
+        finally:
+            if probes:
+                write_slopes(Path(folder or environment()[2]) / f"{tag}_slopes.json", deck, corner or "-",
+                             list(start), probes[-1], resolved)
         values.update({name: balance.end(deck.worse) for name, balance in balances.items()})
         balances.pop(deck.emf)
         # the deck's preset lines for this corner, to start the next search at this balance
@@ -1248,8 +1356,20 @@ def main(argv=None):
     parser.add_argument("--gain", action="store_true", help="two decks: print gain = I(first) / I(second)")
     parser.add_argument("--replay", metavar="DECK", help="a second deck run at the first one's EMF and presets")
     parser.add_argument("--steps", type=int, help="points a carrier cycle (default 50)")
+    parser.add_argument("--keep-slopes", metavar="FILE", help="merge a run's TAG_slopes.json into the deck's slopes file")
     parser.add_argument("decks", nargs="+")
     arguments = parser.parse_args(argv)
+    if arguments.keep_slopes:
+        try:
+            deck = read_deck(arguments.decks[0])
+            if deck.slopes is None:
+                raise RailError(f"{deck.path}: the deck names no '*@ slopes' file")
+            kept = keep_slopes(arguments.keep_slopes, deck.slopes)
+        except RailError as error:
+            print(f"rail: {error}", file=sys.stderr)
+            return 1
+        print(f"rail: slopes of {', '.join(kept)} kept in {deck.slopes}")
+        return 0
     if arguments.gain != (len(arguments.decks) == 2) or len(arguments.decks) > 2:
         parser.error("give one deck, or --gain with two")
     if arguments.gain and arguments.replay:

@@ -223,6 +223,51 @@ def test_bracket_inside_the_noise_fails(seed):
         rail.find_balance({"pa1": 0.2}, _noisy(3e-9, {"pa1": 0.2003}, 5e-12, seed))
 
 
+def test_stored_slopes_save_the_probe_runs():
+    """From stored slopes a search near its balance makes the bracket round and the final run only."""
+    balance = {"pa1": 0.2312, "pb1": 0.1877}
+    start = {"pa1": 0.2309, "pb1": 0.1880}
+    first, probes = _noisy(10e-9, balance, 0.2e-12, 2)(start), []
+    many, rounds = _rounds(_noisy(10e-9, balance, 0.2e-12, 3))
+    rail.find_balance(start, None, first, measure_many=many, probes=probes)
+    many, stored = _rounds(_noisy(10e-9, balance, 0.2e-12, 3))
+    found = rail.find_balance(start, None, first, measure_many=many, slopes=probes[-1] * 1.2)
+    assert rounds[0] == 2 and stored == rounds[1:]
+    for name, volts in balance.items():
+        assert found[name].resolved() and found[name].end("low") <= volts <= found[name].end("high")
+
+
+def test_stored_slopes_of_the_wrong_size_fail():
+    with pytest.raises(rail.RailError, match="stored slopes"):
+        rail.find_balance({"pa1": 0.2, "pb1": 0.1}, _noisy(10e-9, {"pa1": 0.2, "pb1": 0.1}, 0.0, 1),
+                          slopes=np.eye(3))
+
+
+def test_slopes_file_keeps_corners_and_follows_the_names(tmp_path):
+    (tmp_path / "chain.sp").write_text(DECK + "*@ slopes chain.slopes.json\n")
+    deck = rail.read_deck(tmp_path / "chain.sp")
+    assert deck.slopes == tmp_path / "chain.slopes.json"
+    rail.write_slopes(tmp_path / "tt.json", deck, "tt", ["pa1", "pb1"], np.array([[-7.0, 2.0], [3.0, -11.0]]))
+    rail.write_slopes(tmp_path / "ff.json", deck, "ff_hot", ["pa1", "pb1"], np.array([[-9.0, 1.0], [1.0, -9.0]]))
+    assert rail.keep_slopes(tmp_path / "tt.json", deck.slopes) == ["tt"]
+    assert rail.keep_slopes(tmp_path / "ff.json", deck.slopes) == ["ff_hot"]
+    assert rail.stored_slopes(deck, "tt", ["pb1", "pa1"]).tolist() == [[-11.0, 3.0], [2.0, -7.0]]
+    assert rail.stored_slopes(deck, "ss_cold", ["pa1", "pb1"]) is None
+    assert rail.stored_slopes(deck, "tt", ["pa1", "wa1"]) is None
+    assert "Generated file" in rail.read_slopes(deck.slopes)["generator"]
+
+
+def test_garbled_slopes_file_fails(tmp_path):
+    (tmp_path / "chain.sp").write_text(DECK + "*@ slopes chain.slopes.json\n")
+    deck = rail.read_deck(tmp_path / "chain.sp")
+    deck.slopes.write_text('{"corners": {"tt": {"names": ["pa1", "pb1"], "jacobian": [[1.0, 2.0]]}}}')
+    with pytest.raises(rail.RailError, match="square"):
+        rail.stored_slopes(deck, "tt", ["pa1", "pb1"])
+    deck.slopes.write_text("{")
+    with pytest.raises(rail.RailError, match="cannot read"):
+        rail.stored_slopes(deck, "tt", ["pa1", "pb1"])
+
+
 def test_probe_groups_keep_three_stages_apart():
     names = ["pa1", "pa2", "pa3", "pa4", "n1", "n2", "n3", "emf"]
     assert rail.probe_groups(names) == [["pa1", "pa4"], ["pa2"], ["pa3"], ["n1"], ["n2"], ["n3"], ["emf"]]

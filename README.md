@@ -116,13 +116,16 @@ so LU.b has nothing to measure there.
 
 The held-rail benches (rail04, rail30, rail10, prebias, dropout) are
 command benches driven by `cherect/rail.py`. In the search runs each
-pre-bias capacitor is held behind 25 kOhm, and the pumping and stage
-nodes are held to ground behind 10 kOhm (with a 100 uH choke on the
-pumping nodes, which keeps their swing), so that a run of 300 carrier
-cycles settles to about 1 pA (`runs/held_settling.txt`); abstol is 10 fA.
-Every step of a search run sits at the 22.2 ps cap (trtol 100), and a run
-whose step leaves the cap fails, because a time grid shifted against the
-carrier moves every held current by up to 10 pA (section 6 there). A start
+pre-bias capacitor is held behind 25 kOhm and a 100 uH choke, and the
+pumping and stage nodes are held to ground behind 10 kOhm and the same
+choke, which keeps their swing, so that a run of 300 carrier cycles
+settles to about 1 pA (`runs/held_settling.txt`). The search runs use
+abstol 10 fA, reltol 1e-5 and vntol 1 nV, because at the default reltol
+every held current took a start-dependent step of 15 to 35 pA (section 8
+there). Every step of a search run sits at the 22.2 ps cap (trtol 1000),
+and a run whose step leaves the cap fails, because a time grid shifted
+against the carrier moves every held current by up to 10 pA (section 6
+there). A start
 more than 3 % off the carrier's level is first brought onto it by secant
 steps of the EMF. A start run whose held pre-bias or rung currents still
 move by more than 1 nA between its last two 100-cycle windows ends the
@@ -139,7 +142,14 @@ a third run at the zeros that must lie on each bracket's line (else the
 sign change lies inside the noise), and a run with every node at the end
 that is worse for the bench's rows, which must pass less than 10 pA (1 nA
 for a stage hold). No sign change or a rising slope fails, and so does a
-search that is not resolved in eight rounds. The final run of 2,000
+search that is not resolved in eight rounds. The Jacobian runs are 16 of
+the chain's search runs, so a deck may name a slopes file that keeps a
+probed Jacobian for each corner (`benches/chain04.slopes.json` for rail04
+and core04, made by `python3 -m cherect.rail --keep-slopes`). A search
+at such a corner starts from it and probes again only after moving 10 mV,
+so that from its presets it makes only the bracket runs and the final
+preset's run. The slopes steer the steps and nothing else, since every
+balance is still bracketed by its own runs. The final run of 2,000
 carrier cycles starts every node at the balance and averages over the
 last 200. Let go of its holds, the chain loads the carrier differently
 (1.4 % of the amplitude at tt on the drawn core), and the pin settles
