@@ -42,7 +42,8 @@
 # are sums of saved vectors with optional factors, for example
 # v(x1.p)-v(x1.ga) or 1e9*i(vclamp)+1e9*i(vmult). CHERECT_PRESET_SHIFT moves
 # every pre-bias preset by that many volts, so that make presets can show
-# that the figures do not follow the presets.
+# that the figures do not follow the presets, and CHERECT_SEARCH_ROUNDS
+# gives such a search from far off more than the eight rounds of SEARCH_RUNS.
 #
 # A search probes the Jacobian of its held currents in one run a group of
 # holds, 16 runs for the four-stage chain, which is about half of a search
@@ -50,7 +51,8 @@
 # the last probed Jacobian of each corner, written by every search that
 # probed into its run folder as TAG_slopes.json and merged with --keep-slopes. A search
 # at a corner that the file holds, with the same held names, starts from it
-# and probes again only once it has moved REPROBE from its start. The slopes
+# if its start run passes at most SLOPES_NEAR on every pre-bias hold, and
+# probes again only once it has moved REPROBE from its start. The slopes
 # only steer the steps: every balance is still bracketed by its own runs.
 
 import argparse
@@ -334,6 +336,16 @@ def preset_shift():
     if not math.isfinite(shift) or abs(shift) > 0.2:
         raise RailError(f"CHERECT_PRESET_SHIFT={text!r} lies outside -0.2 to 0.2 V")
     return shift
+
+
+def search_rounds():
+    """Rounds of a search: SEARCH_RUNS, or more from CHERECT_SEARCH_ROUNDS (make presets sets it)."""
+    text = os.environ.get("CHERECT_SEARCH_ROUNDS", "").strip()
+    if not text:
+        return SEARCH_RUNS
+    if not text.isdigit() or not SEARCH_RUNS <= int(text) <= 40:
+        raise RailError(f"CHERECT_SEARCH_ROUNDS={text!r} is not a count of {SEARCH_RUNS} to 40 rounds")
+    return int(text)
 
 
 def start_values(deck, corner=None):
@@ -633,6 +645,7 @@ BRACKET_WIDTH = 0.9       # widest bracket, as a share of the resolution
 BROYDEN_STEP  = 0.2e-3    # smallest pre-bias step that updates the Jacobian
 REPROBE       = 10e-3     # pre-bias step from the last Jacobian runs that calls for new ones
 SYSTEM_CONDITION = 1e6
+SLOPES_NEAR   = 100e-12   # largest pre-bias current of a start that takes stored slopes
 
 
 class Balance:
@@ -1152,12 +1165,20 @@ def level(deck, folder=None, tag=None, cycles=FINAL_CYCLES, window=FINAL_WINDOW,
             history.append((values[deck.emf], run.amplitude))
             values[deck.emf] = start[deck.emf] = _next_emf(history, deck.amplitude)
         stored, probes = stored_slopes(deck, corner or "-", list(start)), []
-        if stored is not None:
+        # Slopes taken at the balance mislead a start far from it, where the
+        # stage nodes' slopes differ: from 50 mV above at tt the stage holds
+        # stepped back and forth for eight rounds on them.
+        far = first is None or max(abs(first[name]) for name in start if name not in stage | {deck.emf}) > SLOPES_NEAR
+        if stored is not None and far:
+            print(f"{tag}: the start is far from the balance, so the search probes its slopes", file=sys.stderr)
+            stored = None
+        elif stored is not None:
             print(f"{tag}: the search starts from the stored slopes of {corner}", file=sys.stderr)
         resolved = False
         try:
-            balances = find_balance(start, None, first, deck.worse, report=report, stage=stage | {deck.emf},
-                                    measure_many=measure_many, carrier=deck.emf, slopes=stored, probes=probes)
+            balances = find_balance(start, None, first, deck.worse, runs=search_rounds(), report=report,
+                                    stage=stage | {deck.emf}, measure_many=measure_many, carrier=deck.emf,
+                                    slopes=stored, probes=probes)
             resolved = True
         finally:
             if probes:

@@ -373,6 +373,26 @@ against the node let go. The held currents then hold to 0.1 pA, and the
 prebias search resolves in three rounds from its preset (runs/
 held_settling.txt, section 8).
 
+2.18 CI past its time limit
+---------------------------
+
+The CI run on record for the last submission did not end within its
+7200 s. The macro's configuration had ended, its planted faults after
+1614 s, while the drawn core's configuration was still in its core04
+searches. The same tree had taken 68 to 71 minutes on 8 cores here. Most
+of that time is held searches of the four-stage chain: rail04, core04 and
+the model bench's own core04 at every corner, and prebias at tt. Each
+resolved search made about 37 runs of 300 cycles, and 16 of them were the
+Jacobian runs of its first round. The searches that find no balance at
+ss_cold probed again after 10 mV and ran all eight rounds.
+
+The decks now name a slopes file that keeps a probed Jacobian for each
+corner, and their presets are the balances of searches at this tree.
+rail04 at tt then resolved in two rounds and 21 runs, and took 15.7
+against 24.5 minutes on a loaded machine (runs/held_settling.txt,
+section 9). The ss_cold searches start from the slopes of their first
+round too, so they no longer spend 16 runs before their first step.
+
 3. Clamp
 ========
 

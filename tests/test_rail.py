@@ -521,3 +521,14 @@ def test_level_miss_and_held_current_fail(tmp_path):
     low = rail.Run(deck, {}, {}, 0.0, 1.0, 0.190)
     with pytest.raises(MeasureError):
         rail.check(low, {"held_pa": 4.0})
+
+
+def test_search_rounds_only_grow(monkeypatch):
+    monkeypatch.delenv("CHERECT_SEARCH_ROUNDS", raising=False)
+    assert rail.search_rounds() == rail.SEARCH_RUNS
+    monkeypatch.setenv("CHERECT_SEARCH_ROUNDS", "20")
+    assert rail.search_rounds() == 20
+    for text in ("4", "41", "twenty", "-20"):
+        monkeypatch.setenv("CHERECT_SEARCH_ROUNDS", text)
+        with pytest.raises(rail.RailError):
+            rail.search_rounds()

@@ -146,9 +146,11 @@ search that is not resolved in eight rounds. The Jacobian runs are 16 of
 the chain's search runs, so a deck may name a slopes file that keeps a
 probed Jacobian for each corner (`benches/chain04.slopes.json` for rail04
 and core04, made by `python3 -m cherect.rail --keep-slopes`). A search
-at such a corner starts from it and probes again only after moving 10 mV,
-so that from its presets it makes only the bracket runs and the final
-preset's run. The slopes steer the steps and nothing else, since every
+at such a corner whose start run passes at most 100 pA on every pre-bias
+hold starts from it and probes again only after moving 10 mV, so that
+from its presets it makes only the bracket runs and the final preset's
+run. A start further off probes its own, because the stage nodes' slopes
+move with the pre-bias. The slopes steer the steps and nothing else, since every
 balance is still bracketed by its own runs. The final run of 2,000
 carrier cycles starts every node at the balance and averages over the
 last 200. Let go of its holds, the chain loads the carrier differently
