@@ -803,3 +803,43 @@ one window to the next after 1,000 cycles (runs/held_settling.txt,
 section 7), so search runs of about 1,000 cycles at 600 mV should settle.
 Not fixed: clamp_hold, mult_delivers_30, lv_stress, prebias_headroom_high
 and dropout_reverse stay pending.
+
+5.3 Slow exit nodes in the search runs at 600 mV
+-------------------------------------------------
+
+Under the search tolerances of 2.17 the first search run of rail30 at tt
+still moved a pre-bias current by 1.6 nA between its last two windows, and
+the search stopped there. Two slow parts were found. The L-match rings up
+over about 60 cycles from a quiet start, and the exit node k of each stage,
+which peak-detects a1 through M5 and lets go through R1 (2.2 MOhm), follows
+a change of a1 over hundreds of cycles while a rung current moves by 2 to
+3 nA per mV of k.
+
+Decks that start the match with a 100 ps current pulse at the first peak
+of the steady carrier (its size following the EMF, size and phase taken
+from a held run) and hold k1 to k4 as stage nodes in the search runs were
+tried on rail30, rail30_mult and dropout. The first search run of rail30
+at tt then moved by 54 to 69 pA, and a held run of dropout at tt by 2 pA.
+The search of rail30 at tt still ended without a balance after eight
+rounds (`signoff sim signoff/cherect.toml rail30 --corner tt`, 14.7
+minutes, extracted multiplier with the schematic clamp and detector). Its
+best run had the rung currents within 0.24 nA, but the pa currents stayed
+at -0.2 to -0.33 nA. The pa nodes restore at only 1 to 4 pA/mV there, and
+with every pa hold lowered their currents changed sign only 120 to 160 mV
+below the presets, in runs that had not settled. From its best run as the
+preset, the search alternated between joint steps, which left pb and wa
+within 0.74 nA but the k currents at 8 to 15 nA, and steps of the stage
+holds alone, which set k and took wa back to -6 to -10 nA. The dropout
+search at tt stopped in its first round, where one Jacobian run cut steps
+at the carrier's peaks and failed the grid check of 2.13, and at 100
+points a cycle its first run stopped at the kick.
+
+These decks were not merged. With them each 600 mV search runs its eight
+rounds at every corner and still gives no figure, which would add about
+15 minutes a search to CI, while the decks in the tree stop after their
+first run. Not fixed: a start near the pa balance, a place for k beside
+the rung holds in the search (k held against a1 like a rung failed the
+settle check of its first run), a dropout search run that keeps the time
+grid, and kick, lag and k presets at ss_cold and ff_hot. clamp_hold,
+mult_delivers_30, lv_stress, prebias_headroom_high and dropout_reverse
+stay pending.

@@ -233,7 +233,10 @@ same bench levelled at a held rail of 1.548 V rather than 1.531 V, with a
 1 % lower EMF, lost pg 2.4 us after the wake (design failure note 4.14),
 so the start-up at ss_cold is marginal. The searches at 600 mV (rail30,
 dropout) and rail10 at ss_cold now end after their first run, which does
-not settle (design failure note 5.2). Every unmet row, every part not
+not settle (design failure note 5.2). Decks that start the match with a
+carrier pulse and hold each stage's exit node settle that run at tt, but
+their search finds no balance in eight rounds, so they were not merged
+(note 5.3). Every unmet row, every part not
 built yet and each listed miss is in `signoff/pending`, which CI prints.
 The run is still far above the 25 minutes aimed at (`ci_time` there).
 
