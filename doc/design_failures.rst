@@ -393,6 +393,26 @@ against 24.5 minutes on a loaded machine (runs/held_settling.txt,
 section 9). The ss_cold searches start from the slopes of their first
 round too, so they no longer spend 16 runs before their first step.
 
+2.19 Rail current along the chain's weak pre-bias mode
+------------------------------------------------------
+
+rail04 at tt started 50 mV below and 50 mV above its balance gave 0.2251
+and 0.2438 uA, 7.7 % apart, against 0.2342 uA from the preset, and each
+search resolved to 1 mV and 10 pA (runs/presets.txt). The three balances
+differ by a common shift of all twelve pre-bias holds, pa1 at 154.4, 156.4
+and 158.0 mV, with pb and wa following. Along that common mode the
+stages' pulls on one another nearly cancel each node's own slope, so the
+held currents stay within the 10 pA limit over a few millivolts, while the
+output current moves by about 2.6 % per millivolt. The per-node brackets
+hold every other node at its zero, so they do not see this mode, and a
+search stops where it enters the band, on the side it came from.
+
+Not fixed: the figure of rail_current is known only to about 0.225 to
+0.244 uA at tt. A search that ends with a step along the common mode,
+sized from the held currents at the final preset and the Jacobian's weak
+direction, or a limit on the sum of the held currents well below 10 pA,
+would pin it. make presets stays pending.
+
 3. Clamp
 ========
 

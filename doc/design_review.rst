@@ -178,7 +178,7 @@ budgets. Status says what covers each finding in the project now.
        change fails, and the figure is taken at the worse end.
      - pytest of the search at 10 nS with noise from both sides, a case
        with no balance and one inside its noise; `make presets`
-       (runs/presets.txt). Built: search and pytest (slopes of 10 and 300 nS from both sides, no balance, a rising slope, noise caught by a third run at the zeros; a synthetic chain of the measured tt Jacobian is a listed miss). `make presets` is built but not run yet, because no balance of the ladder stage is bracketed (pending).
+       (runs/presets.txt). Built: search and pytest (slopes of 10 and 300 nS from both sides, no balance, a rising slope, noise caught by a third run at the zeros; a synthetic chain of the measured tt Jacobian is a listed miss). rail04 now brackets its balance at tt and ff_hot, and prebias at tt. `make presets` was run for rail04 at tt and ff_hot only (runs/presets.txt): at tt the searches from 50 mV below and above bracket balances whose figures lie 7.7 % apart, because they stop on either side of a weak common mode of the pre-bias (design failure note 2.19), and at ff_hot neither side gave a figure. Open (pending presets_record).
    * - R15
      - The peak limiter took most of the charge current at 200 mV, and at
        large swing limiter and charging diode formed a DC path that made
