@@ -263,7 +263,11 @@ the equal weighting. Weighted 3 to 1 towards either place, the same runs
 give -16 % or +21 %. In the CI run of 7c2305e the bench gave no figure: at
 tt a probe run of the inner stage stopped on its first step, and at
 ss_cold and ff_hot, where the stage decks hold no presets, the first stage
-run did not settle. The earlier fits gave 328 % (schematic stage between
+run did not settle. With the search runs at reltol 1e-5 (`signoff sim
+signoff/cherect.toml model --corner tt` on commit 68d23b0) the first
+stage and the inner stage at 0.08 V resolved, but the inner stage at
+0.10 V did not in eight rounds, because its pumping-node hold stayed at
+0.4 to 5.5 nA against the 1 nA of a stage hold. The earlier fits gave 328 % (schematic stage between
 ideal rails) and 123 % (first and last stage) (design failure note 4.13).
 
 ## 4.3 Schematic and drawn core
