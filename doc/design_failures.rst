@@ -391,7 +391,10 @@ corner, and their presets are the balances of searches at this tree.
 rail04 at tt then resolved in two rounds and 21 runs, and took 15.7
 against 24.5 minutes on a loaded machine (runs/held_settling.txt,
 section 9). The ss_cold searches start from the slopes of their first
-round too, so they no longer spend 16 runs before their first step.
+round too, so they no longer spend 16 runs before their first step. The
+clean-clone CI run of d5c47bf took 54 minutes, with every rail search at
+tt and ff_hot resolved in two rounds. whole at ss_cold now ends the run,
+and CI stays above the 25 minutes aimed at (ci_time in the pending list).
 
 2.19 Rail current along the chain's weak pre-bias mode
 ------------------------------------------------------

@@ -204,8 +204,10 @@ budgets. Status says what covers each finding in the project now.
        replay beside its final run, a shorter whole run.
      - The README states the measured CI time of the run that its figures
        come from. Open: with the multiplier drawn and extracted, 68 minutes on
-       8 cores in the CI run of 7c2305e (71 on 329a732), above the 25 aimed at
-       (README, section 4.1). Searches that do not settle now end after their
+       8 cores in the CI run of 7c2305e (71 on 329a732), and 54 minutes in the
+       CI run of d5c47bf, whose held searches start from per-corner presets and
+       stored slopes and resolve in two rounds (design failure note 2.18),
+       above the 25 aimed at (README, section 4.1). Searches that do not settle now end after their
        first run, held benches level in short free runs before the final run,
        whole starts 0.25 V under the rising threshold, and the two
        configurations run side by side.

@@ -190,31 +190,36 @@ efficiency from it.
 
 ## 4.1 Results
 
-The figures below come from `.ci/run` in a clean clone of commit 7c2305e
-with an empty HOME, started at 09:49 UTC on 8 cores. The multiplier is
+The figures below come from `.ci/run` in a clean clone of commit d5c47bf
+with an empty HOME, started at 16:42 UTC on 8 cores. The multiplier is
 simulated from the drawn core's own extraction, and the clamp, detector
 and switch from their schematics (tt at 27 C; ss_cold, ss with slow
 passives at 0 C; ff_hot, ff with fast passives at 70 C). The run took
-4064 s (68 minutes) and ended with both configurations OPEN, every failing
-item being on the pending list. The spec check of cherect took 3820 s, its
-planted faults 228 s, and the drawn core's configuration, which runs
-beside it, passed DRC, LVS and its extraction check and took 2156 s for
-its spec check. The same command on commit 329a732, whose changes after
-7c2305e are documents and the pending list, gave the same figures and
-verdicts in 4232 s (71 minutes).
+3222 s (54 minutes). The spec check of cherect took 3076 s and its planted
+faults 130 s, and the drawn core's configuration, which runs beside it,
+passed DRC, LVS and its extraction check and took 1532 s for its spec
+check. It ended SIGNOFF FAIL on one item: the prebias_reversed fault left
+prebias without a gain, which signoff does not count as a failed row, and
+its pending row had been dropped. Commit e1f0402 puts that row back and
+changes nothing else that runs. Every other failing item was on the
+pending list. The rail searches at tt and ff_hot started from their
+presets and stored slopes and resolved in two rounds each. whole at
+ss_cold was the last bench to end: it started 15 minutes into the run,
+levelled at four held rails for 12 minutes and then ran its 10,000 cycles
+for 30.
 
 | Row | Limit | Worst | Corner | Status |
 |-----|-------|-------|--------|--------|
-| rail_current, rail04.iout_ua (uA) | at least 0.4 | 0.2355 (1.715 at ff_hot) | tt | pending: no stable balance at ss_cold |
-| core_current, core04.iout_ua (uA), drawn core alone | at least 0.4 | 0.2355 (1.715 at ff_hot) | tt | pending: no stable balance at ss_cold |
+| rail_current, rail04.iout_ua (uA) | at least 0.4 | 0.2327 (1.714 at ff_hot) | tt | pending: no stable balance at ss_cold, and 0.225 to 0.244 uA at tt from starts 50 mV off (runs/presets.txt) |
+| core_current, core04.iout_ua (uA), drawn core alone | at least 0.4 | 0.2327 (1.714 at ff_hot) | tt | pending: no stable balance at ss_cold |
 | clamp_hold, rail30.clamp_excess_na (nA) | at least 0 | | | pending: the search at 600 mV does not settle |
-| prebias_gain, prebias.gain | at least 1.3 | | | pending: not resolved in eight rounds |
+| prebias_gain, prebias.gain | at least 1.3 | 44.96 (0.3591 against 0.00799 uA) | tt | met |
 | pg_threshold, pgth.vrise_v (V) | 1.0 to 1.6 | 1.558 (least 1.065) | ss_cold | met |
 | pg_threshold_mismatch, 30 samples (V) | 1.0 to 1.6 | 1.569 (least 1.049) | ss_cold | met |
 | wake_time, wake.ton_us (us) | at most 1 | 0.228 | ff_hot | met |
 | startup_no_early_wake, wake.early_v (V) | at most 0.1 | 0.013 | ss_cold | met |
 | idle_current, idle.i_na (nA) | at most 200 | 197.3 | tt | met |
-| model_agreement, model.err_pct (%) | at most 15 | | | pending: no figure in this run (2.76 % at tt outside it, section 4.2) |
+| model_agreement, model.err_pct (%) | at most 15 | | | pending: no figure in this run (an ngspice stop in a stage run at tt; at ss_cold and ff_hot the first stage run did not settle; 2.76 % at tt outside it, section 4.2) |
 | function_typical, whole.vload_v (V) | 1.0 to 3.0 | 1.345 | tt | met (pg at 3.99 us, 0.034 V hold margin) |
 | function, whole.vload_v (V) | 1.0 to 3.0 | 1.345 (1.491 at ss_cold, 1.429 at ff_hot) | tt | met |
 | one_wake, whole.pg_edges | exactly 1 | 1 | every corner | met |
@@ -280,9 +285,9 @@ read from the final run of 2,000 carrier cycles.
 
 | Corner  | Schematic (uA) | Extracted (uA) | Extracted run |
 |---------|----------------|----------------|---------------|
-| tt      | 0.366 | 0.2355 | core04 in the CI run of 7c2305e (36 minutes beside the other runs), vpin 199.95 mV; 0.236 from the tt preset of commit 6ee665c |
-| ff_hot  | no balance | 1.715 | core04 in the CI run of 7c2305e, vpin 200.03 mV |
-| ss_cold | no balance | no balance | the same at ss_cold, twice; the second run started from the first one's best point, where the held pre-bias currents lie between -3 and +8 pA, and stopped on a pre-bias node whose held current moves only 0.13 pA/mV |
+| tt      | 0.366 | 0.2327 | core04 in the CI run of d5c47bf, two rounds from its presets and stored slopes, vpin 199.88 mV; 0.225 to 0.244 from starts 50 mV below and above (`runs/presets.txt`, design failure note 2.19) |
+| ff_hot  | no balance | 1.714 | core04 in the CI run of d5c47bf, vpin 200.03 mV |
+| ss_cold | no balance | no balance | the same; every held pre-bias current stays between -5 and -16 pA while pa moves from 160 to 196 mV, so the search finds no balance in eight rounds |
 
 The schematic figure at tt comes from `signoff sim signoff/cherect.toml
 rail04 --corner tt` on commit 3bbd1a6. The same command on the drawn core,
