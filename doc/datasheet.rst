@@ -128,11 +128,11 @@ The multiplier figures below are taken with the rail held at 0.4 V and a
 ===================================  ===================  =========  ==================  ====  ======================  ======================  =========  =========================
 Parameter                            Min                  Typ        Max                 Unit  Limit                   Status                  View       Run
 ===================================  ===================  =========  ==================  ====  ======================  ======================  =========  =========================
-Current into the rail                no figure (ss_cold)  0.2355     1.715 (ff_hot)      uA    at least 0.4            not met at tt, ss_cold  extracted  CI
+Current into the rail                no figure (ss_cold)  0.2327     1.714 (ff_hot)      uA    at least 0.4            not met at tt, ss_cold  extracted  CI
 Current into the rail                \-                   0.366      \-                  uA    at least 0.4            not met at tt           schematic  rail04-schematic
-Pre-bias headroom to \|Vth\|         0.1938 (ff_hot)      0.257      \-                  V     at least 0.2 (project)  not met at ff_hot       extracted  CI
+Pre-bias headroom to \|Vth\|         0.1939 (ff_hot)      0.257      \-                  V     at least 0.2 (project)  not met at ff_hot       extracted  CI
 Chain input capacitance              \-                   1058       \-                  fF                                                    extracted  match tuning (README 3.1)
-Pre-bias gain, tt only               \-                   no figure  \-                        at least 1.3            no figure               schematic  CI
+Pre-bias gain, tt only               \-                   44.96      \-                        at least 1.3            met                     schematic  CI
 Clamp excess at 3.0 V, 600 mV        no figure            no figure  no figure           nA    at least 0              no figure               extracted  CI
 Current into 1.0 V, 400 mV, ss_cold  \-                   \-         \-                  uA    at least 1.0 (stretch)  no figure recorded      extracted  \-
 Model current into the rail          \-                   0.242      \-                  uA                                                    model      model
@@ -140,13 +140,17 @@ Model against extracted current      no figure (ss_cold)  2.76       no figure (
 ===================================  ===================  =========  ==================  ====  ======================  ======================  =========  =========================
 
 The rail current is the main figure of the macro, and it is not met. The
-drawn core delivers 0.2355 uA at tt against the 0.4 uA minimum, about a
+drawn core delivers 0.2327 uA at tt against the 0.4 uA minimum, about a
 third less than the schematic chain (design failure note 4.12), and its
-search finds no stable balance at ss_cold. The same 0.2355 uA comes from
+search finds no stable balance at ss_cold. The same 0.2327 uA comes from
 core04 (the drawn multiplier alone) and from rail04 on the drawn core in
-the CI run of 7c2305e. At ff_hot the headroom is 0.194 V, with a rectifier \|Vth\| of 0.339 V and a largest pre-bias of
-0.145 V. The pre-bias gain and the clamp's excess current have no figure
-because their searches bracket no balance of the held chain.
+the CI run of d5c47bf. Searches started 50 mV below and above the
+balance at tt give 0.225 and 0.244 uA, because the chain's pre-bias has a
+weak common mode (design failure note 2.19), so the tt figure is known to
+about 4 %. At ff_hot the headroom is 0.194 V, with a rectifier \|Vth\| of
+0.339 V and a largest pre-bias of 0.145 V. The pre-bias gain is 44.96, from
+0.3591 uA against 0.00799 uA of the diode-gated chain. The clamp's excess
+current has no figure, because the search at 600 mV brackets no balance.
 
 The model current is evaluated at the 199.948 mV that the extracted chain
 reached, into 0.4 V, and it is 2.76 % above the extracted 0.2355 uA of the
@@ -270,7 +274,7 @@ Commands are run from the project root.
 ================  ===============================================================================================================  ============================================
 Run               Command and record                                                                                               View
 ================  ===============================================================================================================  ============================================
-CI                ``.ci/run`` in a clean clone of commit 7c2305e (README section 4.1)                                              extracted multiplier, other blocks schematic
+CI                ``.ci/run`` in a clean clone of commit d5c47bf (README section 4.1)                                              extracted multiplier, other blocks schematic
 core04            ``signoff sim signoff/mult.toml core04 --corner CORNER`` (README section 4.3)                                    extracted
 rail04-drawn      ``signoff sim signoff/cherect.toml rail04 --corner tt`` on commit a5741be                                        extracted multiplier
 rail04-schematic  ``signoff sim signoff/cherect.toml rail04 --corner tt`` on commit 3bbd1a6                                        schematic

@@ -201,8 +201,10 @@ passed DRC, LVS and its extraction check and took 1532 s for its spec
 check. It ended SIGNOFF FAIL on one item: the prebias_reversed fault left
 prebias without a gain, which signoff does not count as a failed row, and
 its pending row had been dropped. Commit e1f0402 puts that row back and
-changes nothing else that runs. Every other failing item was on the
-pending list. The rail searches at tt and ff_hot started from their
+changes nothing else that runs. The same command on e1f0402 gave the same
+figures and ended with both configurations OPEN and exit 0 in 3344 s
+(56 minutes; spec check 2926 s, faults 401 s). Every other failing item
+was on the pending list. The rail searches at tt and ff_hot started from their
 presets and stored slopes and resolved in two rounds each. whole at
 ss_cold was the last bench to end: it started 15 minutes into the run,
 levelled at four held rails for 12 minutes and then ran its 10,000 cycles
