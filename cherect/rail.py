@@ -49,11 +49,12 @@
 # holds, 16 runs for the four-stage chain, which is about half of a search
 # that starts at its balance. The slopes file (JSON, beside the deck) keeps
 # the last probed Jacobian of each corner, written by every search that
-# probed into its run folder as TAG_slopes.json and merged with --keep-slopes. A search
-# at a corner that the file holds, with the same held names, starts from it
-# if its start run passes at most SLOPES_NEAR on every pre-bias hold, and
-# probes again only once it has moved REPROBE from its start. The slopes
-# only steer the steps: every balance is still bracketed by its own runs.
+# probed into its run folder as TAG_slopes.json and merged with
+# --keep-slopes. A search at a corner that the file holds, with the same
+# held names, starts from it if its start run passes at most SLOPES_NEAR
+# on every pre-bias hold, and probes again only once it has moved REPROBE
+# from its start. The slopes only steer the steps: every balance is still
+# bracketed by its own runs.
 
 import argparse
 import ast
@@ -1005,7 +1006,6 @@ def _broyden(jacobian, step, change, prebias):
     return jacobian + np.outer(change - jacobian @ step, step) / float(step @ step)
 
 
-
 # ---------------------------------------------------------------------------
 # Stored slopes
 # ---------------------------------------------------------------------------
@@ -1168,12 +1168,12 @@ def level(deck, folder=None, tag=None, cycles=FINAL_CYCLES, window=FINAL_WINDOW,
         # Slopes taken at the balance mislead a start far from it, where the
         # stage nodes' slopes differ: from 50 mV above at tt the stage holds
         # stepped back and forth for eight rounds on them.
-        far = first is None or max(abs(first[name]) for name in start if name not in stage | {deck.emf}) > SLOPES_NEAR
-        if stored is not None and far:
-            print(f"{tag}: the start is far from the balance, so the search probes its slopes", file=sys.stderr)
-            stored = None
-        elif stored is not None:
-            print(f"{tag}: the search starts from the stored slopes of {corner}", file=sys.stderr)
+        if stored is not None:
+            near = first is not None and all(abs(first[name]) <= SLOPES_NEAR for name in start
+                                             if name not in stage | {deck.emf})
+            print(f"{tag}: " + (f"the search starts from the stored slopes of {corner}" if near else
+                                "the start is far from the balance, so the search probes its slopes"), file=sys.stderr)
+            stored = stored if near else None
         resolved = False
         try:
             balances = find_balance(start, None, first, deck.worse, runs=search_rounds(), report=report,
