@@ -272,3 +272,9 @@ budgets. Status says what covers each finding in the project now.
      - Budget from measured parts, and the stretch row is printed unmet
        with this analysis.
      - leak prints its parts apart. Built: leak prints the multiplier, clamp and pd pull-down currents; the stretch row is printed unmet.
+   * - R25
+     - The datasheet gave rail currents without saying they need the built
+       pre-bias, and model figures at 600 mV, far from the model's fit.
+     - misleads a user
+     - Both stated; the 600 mV model figures are withdrawn.
+     - Documents only; no run.

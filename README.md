@@ -253,7 +253,10 @@ The run is still far above the 25 minutes aimed at (`ci_time` there).
 pumping-node parasitic (voltage-boost rectifier reference, section 2,
 Eq. 1), with N = 4 and f = 900 MHz. It gives the current into a held rail,
 the rail on a resistive load, the charging time of Cstore or an external
-capacitor, and the ripple. The command bench `model` fits on held runs of
+capacitor, and the ripple. It is fitted at 200 mV into 0.4 V with the
+pre-bias at its balance and holds near that point only. At 600 mV it fails
+against the transistors (datasheet section 5).
+The command bench `model` fits on held runs of
 the drawn stage (stage_drawn, extracted alone): once as the chain's first
 stage at lo 0 V, and once at lo 0.3 V as an inner stage with the rest of
 the chain on both of its ports, each side taken from the stage's own port
@@ -282,8 +285,11 @@ ideal rails) and 123 % (first and last stage) (design failure note 4.13).
 The rail current of the multiplier alone into a held 0.4 V rail at 200 mV
 is compared below on the schematic chain (rail04, where the clamp,
 detector and switch share the held rail) and on the drawn core's own
-extraction (core04). Every figure is the bracketed balance of its search,
-read from the final run of 2,000 carrier cycles.
+extraction (core04). Every figure is at the pre-bias balance, bracketed
+by its search and read from the final run of 2,000 carrier cycles. From
+power-up the pre-bias builds over thousands of carrier cycles at ff_hot
+and far longer at tt and ss_cold, and until then the chain delivers a
+small fraction of these currents.
 
 | Corner  | Schematic (uA) | Extracted (uA) | Extracted run |
 |---------|----------------|----------------|---------------|
