@@ -201,6 +201,55 @@ def check_junctions(netlist):
                                "wrapper would replace its junctions with values from w, l and ng")
 
 
+# ---------------------------------------------------------------------------
+# Parallel fingers
+# ---------------------------------------------------------------------------
+
+def merge_fingers(netlist):
+    """Fingers of one MOS written as one instance with m; returns the number of fingers merged.
+
+    Fingers merge where model, gate, body, w, l and every other parameter
+    agree and both diffusions lie on the same two nets. The instance carries
+    each junction's mean over its fingers, taken on the net that the
+    junction sits on, so its charges and currents are those of the separate
+    fingers: the kit's junction model is linear in area and in the perimeter
+    beyond the gate edge. That part is clipped at zero, so a finger whose
+    perimeter is shorter than its width stays apart. The simulator then
+    evaluates each group once. The copies of an instance share one mismatch
+    draw, and the drawn core has no mismatch row.
+    """
+    kept, groups, merged = [], {}, 0
+    for element in netlist.elements:
+        if not MOS_MODEL.match(element.model) or "m" in element.params or "ng" in element.params:
+            kept.append(element)
+            continue
+        if len(element.nodes) != 4:
+            raise ExtractError(f"{element.name} ({element.model}) has {len(element.nodes)} nodes, not 4")
+        drain, gate, source, body = element.nodes
+        others = tuple(sorted((key, value) for key, value in element.params.items() if key not in JUNCTION_PARAMS))
+        key = (element.model, gate, body, frozenset((drain, source)), others)
+        junctions = {name: spice_number(element.params[name]) for name in JUNCTION_PARAMS}
+        if min(junctions["ps"], junctions["pd"]) < spice_number(element.params.get("w", "0")):
+            kept.append(element)
+            continue
+        if key not in groups:
+            groups[key] = (element, [junctions])
+            kept.append(element)
+            continue
+        first, members = groups[key]
+        if drain != first.nodes[0]:
+            junctions = {"as": junctions["ad"], "ad": junctions["as"], "ps": junctions["pd"], "pd": junctions["ps"]}
+        members.append(junctions)
+        merged += 1
+    for first, members in groups.values():
+        if len(members) > 1:
+            for name in JUNCTION_PARAMS:
+                first.params[name] = f"{sum(member[name] for member in members) / len(members):.9g}"
+            first.params["m"] = str(len(members))
+    netlist.elements = kept
+    return merged
+
+
 def magic_capacitance_ff(netlist):
     return sum(spice_number(element.model) for element in netlist.elements
                if element.name[0].upper() == "C") * 1e15
@@ -320,7 +369,8 @@ def write_netlist(path, netlist, wells, substrate):
         raise ExtractError("two nets of Magic's netlist fall on one name once / and . become _")
     lines = [
         f"* {netlist.cell}: Magic's flat capacitance extraction (layout/extract.tcl)",
-        "* and one n-well junction capacitor a well (cherect/extract.py); generated",
+        "* with one n-well junction capacitor a well and parallel fingers merged",
+        "* (cherect/extract.py); generated",
         "",
         f".subckt {netlist.cell} {' '.join(flat_name(port) for port in netlist.ports)}",
     ]
@@ -375,11 +425,14 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         netlist, wells, substrate = build(args.cell, args.gds, args.magic)
+        fingers = sum(1 for element in netlist.elements if MOS_MODEL.match(element.model))
+        merged = merge_fingers(netlist)
         write_netlist(args.output, netlist, wells, substrate)
     except ExtractError as error:
         print(f"extract: {error}", file=sys.stderr)
         return 1
     print(table(netlist, wells))
+    print(f"MOS fingers = {fingers} in {fingers - merged} instances")
     print(f"wrote {args.output}")
     return 0
 

@@ -416,6 +416,26 @@ sized from the held currents at the final preset and the Jacobian's weak
 direction, or a limit on the sum of the held currents well below 10 pA,
 would pin it. make presets stays pending.
 
+2.20 CI past its time limit on a slower machine
+-----------------------------------------------
+
+The CI run on record for 008ab16 stopped at its 7200 s limit, and a
+clean-clone run of the same tree took 8033 s on 8 cores, where e1f0402,
+with the same benches, had taken 3344 s. rail04 and core04 at tt passed
+signoff's 60-minute limit of a bench. Alone on the machine the first held
+run of rail04 at tt now took 132.7 s and the bench 36.4 minutes, about
+twice the times of 2.18. Almost all of a run is the evaluation of the PSP
+devices, and Magic writes every finger of the drawn core as a device of
+its own, 180 instances where the schematic has 32.
+
+cherect/extract.py now writes the fingers of one device, on the same four
+nets with the same w and l, as one instance with m, each junction the mean
+over its fingers on its own net. The kit's junction model is linear in
+area and in the perimeter beyond the gate edge, which every drawn finger
+has, so the held currents agree within 0.005 pA and rail04 at tt gives
+the same balances and 0.23268 uA. The bench took 10.0 minutes
+(runs/finger_merge.txt).
+
 3. Clamp
 ========
 

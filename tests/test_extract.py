@@ -190,3 +190,113 @@ def test_pmos_outside_every_well(drawn, tmp_path, capsys):
     status, out, err = run(case, capsys)
     assert status == 1
     assert "sg13_lv_pmos at (2.7025, 2.5925) um lies in no n-well" in err
+
+
+# ---------------------------------------------------------------------------
+# Parallel fingers
+# ---------------------------------------------------------------------------
+
+FINGERS = [
+    ("X1", "a g b w", "ad=1p as=2p pd=9u ps=12u"),
+    ("X2", "b g a w", "ad=5p as=9p pd=8.5u ps=16u"),
+    ("X3", "a g b w", "ad=4p as=1p pd=20u ps=10u"),
+]
+
+
+def finger_netlist(fingers, extra=()):
+    elements = [extract.Element(name, nodes.split(), "sg13_lv_pmos",
+                                dict(word.split("=") for word in f"w=8u l=0.2u {junctions}".split()))
+                for name, nodes, junctions in fingers]
+    return extract.Netlist("case", ["a", "b", "g", "w"], elements + list(extra))
+
+
+@pytest.mark.parametrize("order", [(0, 1, 2), (1, 0, 2), (2, 1, 0)])
+def test_fingers_merge_with_junctions_on_their_nets(order):
+    netlist = finger_netlist([FINGERS[index] for index in order])
+    assert extract.merge_fingers(netlist) == 2
+    (merged,) = netlist.elements
+    assert merged.params["m"] == "3"
+    # net a holds 1 + 9 + 4 pF of area and 9 + 16 + 20 um of perimeter, net b 2 + 5 + 1 and 12 + 8.5 + 10
+    on_a = {"a": ("ad", "pd"), "b": ("as", "ps")}[merged.nodes[0]]
+    on_b = {"a": ("as", "ps"), "b": ("ad", "pd")}[merged.nodes[0]]
+    assert [extract.spice_number(merged.params[key]) for key in on_a] == [pytest.approx(14e-12 / 3),
+                                                                          pytest.approx(45e-6 / 3)]
+    assert [extract.spice_number(merged.params[key]) for key in on_b] == [pytest.approx(8e-12 / 3),
+                                                                          pytest.approx(30.5e-6 / 3)]
+
+
+def test_finger_with_perimeter_under_its_width_stays_apart():
+    netlist = finger_netlist(FINGERS)
+    netlist.elements[2].params["ps"] = "7u"
+    assert extract.merge_fingers(netlist) == 1
+    assert [element.name for element in netlist.elements] == ["X1", "X3"]
+    assert netlist.elements[0].params["m"] == "2"
+
+
+@pytest.mark.parametrize("change", [("X2", "b h a w"), ("X2", "b g a v"), ("X2", "b g c w")])
+def test_fingers_on_other_nets_stay_apart(change):
+    fingers = [(name, change[1] if name == change[0] else nodes, junctions) for name, nodes, junctions in FINGERS]
+    netlist = finger_netlist(fingers)
+    assert extract.merge_fingers(netlist) == 1
+    assert [element.name for element in netlist.elements] == ["X1", "X2"]
+    assert "m" not in netlist.elements[1].params
+
+
+def test_fingers_of_other_width_or_model_stay_apart():
+    netlist = finger_netlist(FINGERS[:2])
+    netlist.elements[1].params["w"] = "4u"
+    assert extract.merge_fingers(netlist) == 0
+    netlist.elements[1].params["w"] = "8u"
+    netlist.elements[1].model = "sg13_lv_nmos"
+    assert extract.merge_fingers(netlist) == 0
+    assert len(netlist.elements) == 2
+
+
+def test_capacitors_and_given_m_are_kept():
+    capacitor = extract.Element("C1", ["a", "b"], "1f", {})
+    netlist = finger_netlist(FINGERS[:2], [capacitor])
+    netlist.elements[1].params["m"] = "2"
+    assert extract.merge_fingers(netlist) == 0
+    assert [element.name for element in netlist.elements] == ["X1", "X2", "C1"]
+
+
+def test_mos_with_three_nodes_fails():
+    netlist = finger_netlist([("X1", "a g b", "ad=1p as=2p pd=3u ps=4u")])
+    with pytest.raises(extract.ExtractError, match="has 3 nodes, not 4"):
+        extract.merge_fingers(netlist)
+
+
+def test_merged_fingers_simulate_as_the_fingers(tmp_path):
+    """DC current and 900 MHz admittances of three unequal fingers, apart and merged, on the kit's model."""
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH")
+    models = MAGICRC.parents[1] / "ngspice"
+    if not (models / "osdi/psp103.osdi").is_file():
+        pytest.fail(f"no PSP model under {models}")
+    netlist = finger_netlist(FINGERS)
+    apart = [element.line(str) for element in netlist.elements]
+    extract.merge_fingers(netlist)
+    merged = ["Xm" + element.line(lambda node: node + "m")[1:] for element in netlist.elements]
+    (tmp_path / ".spiceinit").write_text(f"osdi {models}/osdi/psp103.osdi\n")
+    (tmp_path / "fingers.sp").write_text("\n".join([
+        "* fingers apart and merged",
+        f".lib {models}/models/cornerMOSlv.lib mos_tt",
+        *apart, *merged,
+        "va a 0 dc 0 ac 1", "vb b 0 -0.3", "vg g 0 -0.5", "vw w 0 0",
+        "vam am 0 dc 0 ac 1", "vbm bm 0 -0.3", "vgm gm 0 -0.5", "vwm wm 0 0",
+        ".control", "op", "print i(va) i(vam) i(vb) i(vbm)",
+        "ac lin 1 900meg 900meg", "print i(va) i(vam) i(vb) i(vbm) i(vg) i(vgm) i(vw) i(vwm)",
+        ".endc", ".end"]) + "\n")
+    done = subprocess.run(["ngspice", "-b", "fingers.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=120)
+    values = {}
+    for line in done.stdout.splitlines():
+        words = line.replace(",", " ").split()
+        if len(words) >= 3 and words[0].startswith("i(") and words[1] == "=":
+            values.setdefault(words[0], []).append([float(word) for word in words[2:]])
+    assert done.returncode == 0 and len(values) == 8, done.stdout[-500:] + done.stderr[-500:]
+    for node in "abgw":
+        for apart_value, merged_value in zip(values[f"i(v{node})"], values[f"i(v{node}m)"]):
+            assert merged_value == pytest.approx(apart_value, rel=1e-6, abs=1e-18)
+    # the fingers conduct and their junctions and gates load the ports at 900 MHz
+    assert abs(values["i(vb)"][0][0]) > 1e-6
+    assert abs(values["i(va)"][1][1]) > 1e-6

@@ -100,11 +100,15 @@ names) and adds one capacitor from each of the 20 n-wells to vss
 5.6 fF a well, from the well's drawn shape). The wells add 530.0 fF beside
 Magic's 963.3 fF. Four small floating pieces that Magic finds at the
 origin of R1's cell, one a stage, are tied to vss through 1e15 Ohm, which
-gives them a DC path and nothing else. Every multiplier bench of the macro
-simulates this netlist, except prebias, whose gain is stated on the
-schematic. The external match is tuned to the extracted chain's input
-capacitance (1058 fF at tt and 200 mV, against 775 fF for the schematic
-chain).
+gives them a DC path and nothing else. Magic writes each finger as a
+device of its own, and the script writes the fingers of one device as one
+instance with m (180 fingers in 32 instances), each junction the mean over
+its fingers on its own net. That netlist gives the same held currents
+within 0.005 pA and takes a third of the time (`runs/finger_merge.txt`).
+Every multiplier bench of the macro simulates this netlist, except
+prebias, whose gain is stated on the schematic. The external match is
+tuned to the extracted chain's input capacitance (1058 fF at tt and
+200 mV, against 775 fF for the schematic chain).
 
 `make rules` measures two of the PDK's rules on the drawn core with the
 project's own script (`cherect/rules.py`): every part of an N+ area outside
@@ -322,7 +326,7 @@ matplotlib, pytest and the klayout module) themselves. The main commands are the
 | `make`           | Netlists the leaf schematics from xschem into `build/xschem/` |
 | `make demo`      | Runs the main bench (rail04) at the typical corner, says what it runs, and prints its figures and the rail_current verdict |
 | `make test`      | Runs pytest, then `signoff run` on every configuration in `signoff/` side by side (the macro's printed as it runs, the drawn core's after it), then prints `signoff/pending` |
-| `make extracted` | Extracts the drawn multiplier core, and its stage alone as stage_drawn, with Magic and adds the n-well junctions (architecture section 4) into `build/extracted/own/`, printing a table of the wells |
+| `make extracted` | Extracts the drawn multiplier core, and its stage alone as stage_drawn, with Magic, adds the n-well junctions (architecture section 4) and merges parallel fingers into `build/extracted/own/`, printing a table of the wells |
 | `make presets`   | Runs rail04 and rail30 from presets 50 mV below and above the balance at every corner into `runs/presets.txt` (not part of test) |
 | `make crossings` | Runs the block benches at the crossings of the ranges into `runs/crossings.txt` (not part of test) |
 | `make rules`     | Measures LU.b and the wide-line spacing rules on the drawn core and prints the worst distance per rule |
