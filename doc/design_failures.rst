@@ -434,7 +434,9 @@ over its fingers on its own net. The kit's junction model is linear in
 area and in the perimeter beyond the gate edge, which every drawn finger
 has, so the held currents agree within 0.005 pA and rail04 at tt gives
 the same balances and 0.23268 uA. The bench took 10.0 minutes
-(runs/finger_merge.txt).
+(runs/finger_merge.txt), and the clean-clone CI run of 18398e5 took 2548 s
+with the same figures. CI stays above the 25 minutes aimed at (ci_time in
+the pending list).
 
 3. Clamp
 ========

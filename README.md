@@ -208,11 +208,15 @@ its pending row had been dropped. Commit e1f0402 puts that row back and
 changes nothing else that runs. The same command on e1f0402 gave the same
 figures and ended with both configurations OPEN and exit 0 in 3344 s
 (56 minutes; spec check 2926 s, faults 401 s). Every other failing item
-was on the pending list. The rail searches at tt and ff_hot started from their
-presets and stored slopes and resolved in two rounds each. whole at
-ss_cold was the last bench to end: it started 15 minutes into the run,
-levelled at four held rails for 12 minutes and then ran its 10,000 cycles
-for 30.
+was on the pending list. The rail searches at tt and ff_hot started from
+their presets and stored slopes and resolved in two rounds each. On
+commit 18398e5, whose extraction merges the drawn core's parallel fingers
+(section 3), the same command gave the same rail, whole-circuit and
+detector figures and ended with both configurations OPEN and exit 0 in
+2548 s (42 minutes; spec check 2215 s, faults 306 s, drawn core's spec
+check 676 s). whole at ss_cold was the last bench to end: it started 15
+minutes into the run, levelled at four held rails for 7 minutes and then
+ran its 10,000 cycles for 15.
 
 | Row | Limit | Worst | Corner | Status |
 |-----|-------|-------|--------|--------|
